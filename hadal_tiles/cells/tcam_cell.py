@@ -1,0 +1,350 @@
+"""Layout of the 16T ternary cell: two 6T storage halves beside one compare strip.
+
+The device sizes come from the schematic's netlist, so that one edit of the schematic
+moves the layout too. Rows of cells are mirrored in y and share the VSS rail at the
+bottom edge and the VDD rail at the top edge.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from hadal_tiles.layout import Drawn, LayoutError, Port, box, label, layer, place
+from hadal_tiles.primitives import mos, tap, via_array
+from hadal_tiles.technology import RULE, snap
+
+DEVICES = ["MXA", "MXBA", "MXN", "MXBN", "MXP", "MXBP",
+           "MYA", "MYBA", "MYN", "MYBN", "MYP", "MYBP",
+           "MCX", "MCSLB", "MCY", "MCSL"]
+
+# Edge margin that gives 0.27 um of diffusion spacing to the neighbouring cell
+EDGE = snap(RULE.diff_space / 2)
+
+# Matchline on met3 with a VSS shield each side, set by the matchline capacitance budget
+MATCHLINE_WIDTH = 0.3
+SHIELD_WIDTH = 0.3
+SHIELD_SPACE = 0.9
+
+RAIL_HEIGHT = 0.48
+
+# Gate contacts of neighbouring gates at contacted pitch are staggered by this much, which
+# keeps their poly bars 0.21 um apart corner to corner and their li1 0.17 um apart.
+_BAR = RULE.licon_size + 2 * RULE.poly_enclose_licon_end
+_BAR_GAP = 2 * RULE.licon_gate_space + RULE.licon_size + RULE.poly_width - (RULE.licon_size + 2 * RULE.poly_enclose_licon)
+SECOND_LEVEL = snap(math.ceil(max(RULE.li_width + RULE.li_space,
+                                  _BAR + math.sqrt(RULE.poly_space ** 2 - _BAR_GAP ** 2)) / 0.005 - 1e-6) * 0.005)
+
+
+@dataclass(frozen=True)
+class Size:
+    width: float
+    length: float
+    fingers: int = 1
+
+
+def read_sizes(netlist):
+    """Device sizes of the tcam_cell subcircuit in a SPICE netlist, by device name."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise LayoutError(f"schematic netlist {path} is missing; run make netlists first")
+    text = path.read_text().replace("\n+", " ")
+    body = re.search(r"^\.subckt\s+tcam_cell\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise LayoutError(f"{path} has no tcam_cell subcircuit")
+    sizes = {}
+    for line in body.group(1).splitlines()[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "xXmM":
+            continue
+        name = fields[0].upper()
+        name = name[1:] if name.startswith("XM") else name
+        values = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line))
+        try:
+            width, length = float(values["W"]), float(values["L"])
+            fingers = int(float(values.get("nf", 1)))
+        except (KeyError, ValueError) as error:
+            raise LayoutError(f"{path}: cannot read W, L and nf of {fields[0]}: {line.strip()}") from error
+        if fingers != 1:
+            raise LayoutError(f"{path}: {fields[0]} has nf={fingers}; the cell draws every device as one finger")
+        sizes[name] = Size(width, length, fingers)
+    missing = [name for name in DEVICES if name not in sizes]
+    if missing:
+        raise LayoutError(f"{path}: tcam_cell lacks devices {', '.join(missing)}")
+    return sizes
+
+
+def _pitch(length):
+    return snap(length + 2 * RULE.licon_gate_space + RULE.licon_size)
+
+
+def _strip(cell, layout, devices, x=0.0, y=0.0, prefix=""):
+    """Place one-finger devices left to right, each sharing its left column with the one before.
+
+    Where two neighbours differ in width, the narrower one keeps its shared contact a little
+    farther from its gate, so that the wider diffusion can step out clear of that gate.
+    """
+    jog = snap(RULE.poly_diff_space + RULE.diff_enclose_licon - RULE.licon_gate_space)
+    widths = [size.width for _, _, size, _, _ in devices]
+    placed = []
+    for index, (name, type, size, contacts, extension) in enumerate(devices):
+        left = jog if index > 0 and widths[index - 1] > size.width else 0.0
+        right = jog if index < len(devices) - 1 and widths[index + 1] > size.width else 0.0
+        drawn = mos(layout, type, width=size.width, length=size.length, fingers=1, gate_contacts=contacts,
+                    gate_extension=extension, left_spacing=left, right_spacing=right, well=False,
+                    name=f"{prefix}{name}")
+        placed.append(place(cell, drawn, x, y))
+        x = snap(x + _pitch(size.length) + left + right)
+    return placed
+
+
+def _trim_diffusion(cell, strips):
+    """Flatten a cell and keep each device's diffusion out from under its neighbours' gates.
+
+    A wider device that shares a contact column with a narrower one would otherwise reach
+    under the narrower gate's poly and widen it.
+    """
+    cell.flatten(-1, True)
+    diffusion = cell.shapes(layer(cell.layout(), "diff"))
+    diffusion.clear()
+    for strip in strips:
+        for index, device in enumerate(strip):
+            area = device["diff"].box
+            left, right = area.left, area.right
+            if index > 0 and strip[index - 1]["diff"].box.height() < area.height():
+                left = max(left, strip[index - 1]["gate0"].box.right + RULE.poly_diff_space)
+            if index < len(strip) - 1 and strip[index + 1]["diff"].box.height() < area.height():
+                right = min(right, strip[index + 1]["gate0"].box.left - RULE.poly_diff_space)
+            diffusion.insert(type(area)(left, area.bottom, right, area.top))
+
+
+def storage(layout, sizes, half):
+    """One 6T half. Its true node sits at the right, next to the compare strip.
+
+    Columns of the n strip are BLB, node B, VSS, node, BL; of the p strip node B, VDD, node.
+    The pull-down gated by the node takes its contact below the n strip, on the track that
+    also carries the node to the compare strip; the pull-up gated by node B takes its
+    contact above the p strip.
+    """
+    cell = layout.create_cell(f"tcam_cell_storage_{half}")
+    name = half.upper()
+    access, access_b = sizes[f"M{name}A"], sizes[f"M{name}BA"]
+    down, down_b = sizes[f"M{name}N"], sizes[f"M{name}BN"]
+    up, up_b = sizes[f"M{name}P"], sizes[f"M{name}BP"]
+    word_extension = SECOND_LEVEL
+
+    # n strip: access B, pull-down B, pull-down, access
+    n = _strip(cell, layout, [
+        ("access_b", "nfet", access_b, "bottom", word_extension),
+        ("down_b", "nfet", down_b, "bottom", 0.0),
+        ("down", "nfet", down, "none", 0.0),
+        ("access", "nfet", access, "bottom", word_extension),
+    ], prefix=f"{cell.name}_")
+    columns = [n[0]["sd0"], n[0]["sd1"], n[1]["sd1"], n[2]["sd1"], n[3]["sd1"]]
+    n_top = max(device["diff"].box.top for device in n)
+
+    # p strip over the middle three columns
+    p_bottom = snap(n_top + RULE.nwell_space_ndiff + RULE.nwell_enclose_pdiff)
+    p = _strip(cell, layout, [
+        ("up_b", "pfet", up_b, "none", 0.0),
+        ("up", "pfet", up, "top", 0.0),
+    ], x=columns[1].box.left - RULE.diff_enclose_licon_end, y=p_bottom, prefix=f"{cell.name}_")
+    p_top = max(device["diff"].box.top for device in p)
+
+    # Gates through the gap
+    for lower, upper in ((n[1]["gate0"], p[0]["gate0"]), (n[2]["gate0"], p[1]["gate0"])):
+        box(cell, "poly", lower.box.left, lower.box.top - 0.01, lower.box.right, upper.box.bottom + 0.01)
+
+    # Nodes through the gap
+    for column, p_column in ((columns[1], p[0]["sd0"]), (columns[3], p[1]["sd1"])):
+        box(cell, "li1", column.box.left, column.box.top - 0.01, column.box.right, p_column.box.bottom + 0.01)
+
+    # Node to the pull-down B gate, below the n strip, then on to the right edge
+    track = n[1]["gate_bottom"].box
+    node_track = box(cell, "li1", track.left, track.bottom, columns[4].box.right + RULE.li_space + 0.5, track.top)
+    box(cell, "li1", columns[3].box.left, track.bottom, columns[3].box.right, columns[3].box.bottom + 0.01)
+
+    # Node B to the pull-up gate, above the p strip
+    head = p[1]["gate_top"].box
+    box(cell, "li1", columns[1].box.left, head.bottom, head.right, head.top)
+    box(cell, "li1", columns[1].box.left, p[0]["sd0"].box.top - 0.01, columns[1].box.right, head.top)
+
+    # One npc over the three gate contacts below the n strip
+    heads = [n[0]["gate_bottom"].box, n[1]["gate_bottom"].box, n[3]["gate_bottom"].box]
+    margin = RULE.npc_enclose_poly_licon
+    box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, min(h.bottom for h in heads) - margin,
+        heads[-1].right - RULE.li_enclose_licon_end + margin, max(h.top for h in heads) + margin)
+
+    # Bitlines and VSS up to met2, VDD on met1 up to the rail
+    bit_b = place(cell, via_array(layout, "li1", "met2", name=f"{cell.name}_bit_via"),
+                  columns[0].center.x, columns[0].center.y)
+    bit = place(cell, via_array(layout, "li1", "met2", name=f"{cell.name}_bit_via"),
+                columns[4].center.x, columns[4].center.y)
+    ground = place(cell, via_array(layout, "li1", "met2", name=f"{cell.name}_ground_via"),
+                   columns[2].center.x, columns[2].center.y)
+    supply_column = p[0]["sd1"].box
+    supply = place(cell, via_array(layout, "li1", "met1", name=f"{cell.name}_supply_via"),
+                   supply_column.center().x, supply_column.center().y)
+
+    _trim_diffusion(cell, [n, p])
+    n_area = n[0]["diff"].box + n[-1]["diff"].box
+    margin = RULE.implant_enclose_diff
+    box(cell, "nsdm", n_area.left - margin, n_area.bottom - margin, n_area.right + margin, n_top + margin)
+    ports = {
+        "bit_b": bit_b["met2"], "bit": bit["met2"], "ground": ground["met2"],
+        "node_track": Port("li1", node_track), "supply": supply["met1"],
+        "word_b": n[0]["gate_bottom"], "word": n[3]["gate_bottom"],
+        "diff": Port("diff", n[0]["diff"].box + n[3]["diff"].box),
+        "p_diff": Port("diff", p[0]["diff"].box + p[1]["diff"].box),
+    }
+    return Drawn(cell, ports)
+
+
+def well_tap(layout, half, y):
+    """Add the n-well tap at height y, its VDD strap and the n-well island; return the island's top."""
+    cell = half.cell
+    p_diff = half["p_diff"].box
+    left = snap(-EDGE + RULE.nwell_enclose_ntap)
+    drawn = place(cell, tap(layout, "ntap", length=p_diff.right - left, name=f"{cell.name}_ntap"), left, y)
+    tap_li = drawn["li1"].box
+    supply = half["supply"].box
+    place(cell, via_array(layout, "li1", "met1", grow="x", name=f"{cell.name}_ntap_via"), supply.center().x,
+          tap_li.center().y)
+    box(cell, "met1", supply.left, supply.bottom, supply.right, tap_li.center().y)
+    top = snap(drawn["tap"].box.top + RULE.nwell_enclose_ntap)
+    box(cell, "nwell", -EDGE, p_diff.bottom - RULE.nwell_enclose_pdiff, p_diff.right + RULE.nwell_enclose_pdiff, top)
+    return top
+
+
+def compare(layout, sizes):
+    """The compare strip: ML, X, NX, SLB, VSS, SL, NY, Y, ML from left to right."""
+    cell = layout.create_cell("tcam_cell_compare")
+    devices = _strip(cell, layout, [
+        ("x", "nfet", sizes["MCX"], "bottom", 0.0),
+        ("slb", "nfet", sizes["MCSLB"], "top", 0.0),
+        ("sl", "nfet", sizes["MCSL"], "top", SECOND_LEVEL),
+        ("y", "nfet", sizes["MCY"], "bottom", 0.0),
+    ], prefix="tcam_cell_compare_")
+    columns = [devices[0]["sd0"], devices[0]["sd1"], devices[1]["sd1"], devices[2]["sd1"], devices[3]["sd1"]]
+
+    # Search gates out to met2 over the inner columns
+    search_ports = {}
+    for key, device, column in (("slb", devices[1], columns[1]), ("sl", devices[2], columns[3])):
+        head = device["gate_top"].box
+        left, right = min(head.left, column.box.left - RULE.li_enclose_licon_end), max(
+            head.right, column.box.right + RULE.li_enclose_licon_end)
+        box(cell, "li1", left, head.bottom, right, head.top)
+        via = place(cell, via_array(layout, "li1", "met2", grow="x", name=f"tcam_cell_compare_{key}_via"),
+                    column.center.x, head.center().y)
+        search_ports[key] = via["met2"]
+    heads = [devices[1]["gate_top"].box, devices[2]["gate_top"].box]
+    margin = RULE.npc_enclose_poly_licon
+    box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, heads[0].bottom - margin,
+        heads[1].right - RULE.li_enclose_licon_end + margin, heads[1].top + margin)
+
+    _trim_diffusion(cell, [devices])
+    ports = {"ml_left": columns[0], "ml_right": columns[4], "ground": columns[2],
+             "x": devices[0]["gate_bottom"], "y": devices[3]["gate_bottom"],
+             "diff": Port("diff", devices[0]["diff"].box + devices[3]["diff"].box),
+             "top": Port("li1", heads[1])}
+    ports.update({f"{key}_met2": port for key, port in search_ports.items()})
+    return Drawn(cell, ports)
+
+
+def tcam_cell(layout, sizes):
+    cell = layout.create_cell("tcam_cell")
+    rail_top = RAIL_HEIGHT
+
+    # The n strips sit where the word line clears the VSS rail
+    strip = compare(layout, sizes)
+    halves = {half: storage(layout, sizes, half) for half in ("x", "y")}
+    word_half = 0.16
+    ground_tap_top = RULE.implant_enclose_diff + 2 * RULE.tap_enclose_licon_end + RULE.licon_size
+    n_bottom = snap(max(rail_top + RULE.met1_space + word_half - halves["x"]["word"].center.y,
+                        ground_tap_top + RULE.poly_licon_pdiff_space - halves["x"]["word"].box.bottom))
+
+    # VDD rail above the higher search-gate contact, n-well tap under it
+    search_top = max(strip["slb_met2"].box.top, strip["sl_met2"].box.top)
+    supply_bottom = snap(n_bottom + search_top + RULE.met1_space)
+    supply_center = snap(supply_bottom + RAIL_HEIGHT / 2)
+    ntap_y = snap(supply_center - n_bottom - RULE.tap_enclose_licon_end - RULE.licon_size / 2)
+
+    tops = [well_tap(layout, halves[half], ntap_y) for half in ("x", "y")]
+    storage_width = snap(halves["x"]["diff"].box.right)
+    compare_width = snap(strip["diff"].box.right)
+    height = snap(n_bottom + max(tops))
+    width = snap(2 * EDGE + 2 * storage_width + compare_width + 2 * RULE.diff_space)
+
+    # Place the halves and the strip
+    left = place(cell, halves["x"], EDGE, n_bottom)
+    middle = place(cell, strip, EDGE + storage_width + RULE.diff_space, n_bottom)
+    right = place(cell, halves["y"], width - EDGE, n_bottom, mirror_x=True, rotation=180)
+
+    # One n implant from each half to the strip
+    for half, gap_left, gap_right in ((left, left["diff"].box.right, middle["diff"].box.left),
+                                      (right, middle["diff"].box.right, right["diff"].box.left)):
+        box(cell, "nsdm", gap_left, middle["diff"].box.bottom - RULE.implant_enclose_diff, gap_right,
+            middle["diff"].box.top + RULE.implant_enclose_diff)
+
+    # Storage nodes to the compare gates
+    for half, gate in ((left, middle["x"]), (right, middle["y"])):
+        track = half["node_track"].box
+        box(cell, "li1", min(track.left, gate.box.left), track.bottom, max(track.right, gate.box.right), track.top)
+
+    # Rails and word line
+    box(cell, "met1", 0, 0, width, rail_top)
+    box(cell, "met1", 0, supply_bottom, width, supply_bottom + RAIL_HEIGHT)
+    word_y = left["word"].center.y
+    box(cell, "met1", 0, word_y - word_half, width, word_y + word_half)
+    for half in (left, right):
+        for key in ("word", "word_b"):
+            place(cell, via_array(layout, "li1", "met1", grow="x", name="tcam_cell_word_via"),
+                  half[key].center.x, word_y)
+
+    # Substrate tap under the VSS rail, and the compare ground down to it
+    ground_tap = place(cell, tap(layout, "ptap", length=width - 2 * EDGE, name="tcam_cell_ptap"),
+                       EDGE, RULE.implant_enclose_diff)
+    tap_li = ground_tap["li1"].box
+    count = int((tap_li.width() - 0.4) / 1.0) + 1
+    for index in range(count):
+        x = tap_li.left + 0.2 + index * (tap_li.width() - 0.4) / max(count - 1, 1)
+        place(cell, via_array(layout, "li1", "met1", grow="x", name="tcam_cell_ptap_via"), x, tap_li.center().y)
+    ground = middle["ground"].box
+    box(cell, "li1", ground.left, tap_li.bottom, ground.right, ground.bottom + 0.01)
+
+    # Matchline: both drain columns on met1, one stack up to met3 over the ground column
+    match_y = snap(n_bottom + strip["diff"].box.height() / 2)
+    for key in ("ml_left", "ml_right"):
+        place(cell, via_array(layout, "li1", "met1", name="tcam_cell_match_contact"), middle[key].center.x, match_y)
+    box(cell, "met1", middle["ml_left"].center.x - 0.16, match_y - 0.16, middle["ml_right"].center.x + 0.16,
+        match_y + 0.16)
+    place(cell, via_array(layout, "met1", "met3", name="tcam_cell_match_stack"), middle["ground"].center.x, match_y)
+    box(cell, "met3", 0, match_y - MATCHLINE_WIDTH / 2, width, match_y + MATCHLINE_WIDTH / 2)
+
+    # Shields, tied to VSS through the ground straps of both halves
+    offset = MATCHLINE_WIDTH / 2 + SHIELD_SPACE + SHIELD_WIDTH / 2
+    shields = [snap(match_y - offset), snap(match_y + offset)]
+    if shields[0] - SHIELD_WIDTH / 2 < 0 or shields[1] + SHIELD_WIDTH / 2 > height:
+        raise LayoutError("matchline shields do not fit inside the cell")
+    for y in shields:
+        box(cell, "met3", 0, y - SHIELD_WIDTH / 2, width, y + SHIELD_WIDTH / 2)
+    for half in (left, right):
+        x = half["ground"].center.x
+        box(cell, "met2", x - 0.1, rail_top / 2, x + 0.1, shields[1])
+        place(cell, via_array(layout, "met1", "met2", name="tcam_cell_ground_via"), x, rail_top / 2)
+        for y in shields:
+            place(cell, via_array(layout, "met2", "met3", name="tcam_cell_shield_via"), x, y)
+
+    # Vertical lines on met2, full height
+    lines = {"BLXB": left["bit_b"], "BLX": left["bit"], "SLB": middle["slb_met2"], "SL": middle["sl_met2"],
+             "BLY": right["bit"], "BLYB": right["bit_b"]}
+    for name, port in lines.items():
+        x = port.center.x
+        box(cell, "met2", x - 0.1, 0, x + 0.1, height)
+        label(cell, "met2", name, (x, port.center.y))
+
+    label(cell, "met3", "ML", (width / 2, match_y))
+    label(cell, "met1", "WL", (width / 2, word_y))
+    label(cell, "met1", "VDD", (width / 2, supply_bottom + RAIL_HEIGHT / 2))
+    label(cell, "met1", "VSS", (width / 2, rail_top / 2))
+    return cell

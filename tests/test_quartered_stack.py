@@ -1,0 +1,91 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hadal_tiles import spice
+from hadal_tiles.technology import pdk_root
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "xschem" / "tcam_cell.sch"
+SYMBOL = ROOT / "xschem" / "tcam_cell.sym"
+NETLIST = ROOT / "build" / "netlist" / "tcam_cell.spice"
+COMPARE_DEVICES = ("XMCX", "XMCSLB", "XMCY", "XMCSL")
+VDD = 1.62
+
+# Write X = 1 and Y = 0 through the bitlines, then raise SLB, so that only the
+# X and SLB stack conducts. The matchline is held at VDD - 0.49 V, where the
+# NMOS precharge leaves it.
+DECK = """quartered stack at ss
+{header}.include {netlist}
+vvdd vdd 0 {{vdd}}
+vml ml 0 {{vdd - 0.49}}
+x1 ml sl slb wl blx blxb bly blyb vdd 0 tcam_cell
+vblx blx 0 {{vdd}}
+vblxb blxb 0 0
+vbly bly 0 0
+vblyb blyb 0 {{vdd}}
+vwl wl 0 pwl(0 0 0.2n 0 0.25n {{vdd}} 1n {{vdd}} 1.05n 0)
+vsl sl 0 0
+vslb slb 0 pwl(0 0 1.5n 0 1.55n {{vdd}})
+.control
+tran 5p 3n 0 5p
+let x_holds_one = v(x1.x) - v(x1.xb)
+meas tran x_stored find x_holds_one at = 2.9n
+meas tran current avg i(vml) from = 2.5n to = 2.95n
+let stack_ua = -1e6 * current
+print stack_ua
+.endc
+.end
+"""
+
+
+def schematic_netlist():
+    """The schematic's netlist in build/, made again with xschem when it is missing or older than its sources."""
+    if NETLIST.is_file() and all(NETLIST.stat().st_mtime >= source.stat().st_mtime for source in (SCHEMATIC, SYMBOL)):
+        return NETLIST
+    NETLIST.parent.mkdir(parents=True, exist_ok=True)
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    rcfile = pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    command = ["xschem", "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory", "--tcl", "set top_is_subckt 1",
+               "--rcfile", str(rcfile), "-o", str(NETLIST.parent), "-N", NETLIST.name, str(SCHEMATIC)]
+    try:
+        subprocess.run(command, cwd=ROOT, check=True, capture_output=True, timeout=120)
+    except (OSError, subprocess.SubprocessError) as error:
+        pytest.fail(f"xschem could not netlist {SCHEMATIC}: {error}")
+    if not NETLIST.is_file():
+        pytest.fail(f"xschem wrote no {NETLIST}")
+    return NETLIST
+
+
+def quartered(text):
+    """The netlist with each compare device at a quarter of its width and twice its length."""
+    lines, edited = text.split("\n"), []
+    for number, line in enumerate(lines):
+        if line.split(" ", 1)[0] in COMPARE_DEVICES:
+            line, widths = re.subn(r"\bW=1\.68(?=\s)", "W=0.42", line)
+            line, lengths = re.subn(r"\bL=0\.15(?=\s)", "L=0.30", line)
+            if widths == lengths == 1:
+                lines[number] = line
+                edited.append(line.split(" ", 1)[0])
+    assert sorted(edited) == sorted(COMPARE_DEVICES), f"only {edited} were found at W=1.68 L=0.15"
+    return "\n".join(lines)
+
+
+def stack_current(netlist, folder):
+    deck = DECK.format(header=spice.corner_header("ss", VDD, 100), netlist=netlist)
+    values = spice.measure(deck, folder, ["x_stored", "stack_ua"])
+    assert values["x_stored"] > VDD / 2, "the write left X wrong or undecided, so no stack is a miss"
+    return values["stack_ua"]
+
+
+def test_quartered_compare_stack_simulates_and_is_four_times_weaker(tmp_path):
+    text = schematic_netlist().read_text()
+    (tmp_path / "quartered.spice").write_text(quartered(text))
+
+    drawn = stack_current(schematic_netlist(), tmp_path / "drawn")
+    weak = stack_current(tmp_path / "quartered.spice", tmp_path / "quartered")
+
+    assert drawn > 0 and weak > 0
+    assert drawn >= 4 * weak, f"drawn {drawn:.1f} uA, quartered {weak:.1f} uA"
