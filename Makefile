@@ -1,0 +1,49 @@
+PYTHON ?= python3
+JOBS ?= 2
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+SCHEMATICS = tcam_cell
+LAYOUTS = via_stack_test nfet4_test pfet4_test tcam_cell
+NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice)
+GDS = $(LAYOUTS:%=build/gds/%.gds)
+GENERATORS = $(wildcard hadal_tiles/*.py hadal_tiles/cells/*.py)
+
+.PHONY: all netlists layouts test unit signoff pending lock clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(GDS)
+
+# xschem exits without a netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
+		--rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
+	test -s $@
+
+build/gds/%.gds: $(GENERATORS)
+	$(PYTHON) -m hadal_tiles.build build/gds $*
+
+build/gds/tcam_cell.gds: build/netlist/tcam_cell.spice
+
+test: all unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run -j $(JOBS) signoff/primitives.toml
+	signoff run -j $(JOBS) signoff/tcam16x16.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Copies the locked specification by hand; CI never calls this.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
