@@ -27,7 +27,10 @@ track under the n strip.
 Rows are mirrored in y. The VSS rail and a substrate tap run along the bottom
 edge, and the VDD rail along the top edge over an n-well tap in each half's
 n-well island. The islands reach the side edges, so neighbouring cells merge
-them.
+them. Every implant reaches the cell's edges for the same reason. We tiled a
+3 by 2 array with mirrored rows once, outside CI, and sign-off's DRC (the
+kit's KLayout deck and Magic's full rules) found nothing in it. The array is
+signed off for real with ``tcam_slice``.
 
 Metal follows the architecture, section "Metal use". The wordline and both
 rails are on met1, the four bitlines and both searchlines on met2. The

@@ -201,8 +201,11 @@ def tap(layout, type="ptap", length=1.0, name=None):
     implant = "psdm" if type == "ptap" else "nsdm"
     margin = RULE.implant_enclose_diff
     box(cell, implant, -margin, -margin, length + margin, height + margin)
+    ports = {"tap": Port("tap", db.DBox(0, 0, length, height)), "li1": Port("li1", li),
+             "implant": Port(implant, db.DBox(-margin, -margin, length + margin, height + margin))}
     if type == "ntap":
         margin = RULE.nwell_enclose_ntap
-        box(cell, "nwell", -margin, min(-margin, height / 2 - RULE.nwell_width / 2), length + margin,
-            max(height + margin, height / 2 + RULE.nwell_width / 2))
-    return Drawn(cell, {"tap": Port("tap", db.DBox(0, 0, length, height)), "li1": Port("li1", li)})
+        well = box(cell, "nwell", -margin, min(-margin, height / 2 - RULE.nwell_width / 2), length + margin,
+                   max(height + margin, height / 2 + RULE.nwell_width / 2))
+        ports["nwell"] = Port("nwell", well)
+    return Drawn(cell, ports)

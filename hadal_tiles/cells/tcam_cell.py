@@ -189,7 +189,7 @@ def storage(layout, sizes, half):
     _trim_diffusion(cell, [n, p])
     n_area = n[0]["diff"].box + n[-1]["diff"].box
     margin = RULE.implant_enclose_diff
-    box(cell, "nsdm", n_area.left - margin, n_area.bottom - margin, n_area.right + margin, n_top + margin)
+    box(cell, "nsdm", -EDGE, n_area.bottom - margin, n_area.right + margin, n_top + margin)
     ports = {
         "bit_b": bit_b["met2"], "bit": bit["met2"], "ground": ground["met2"],
         "node_track": Port("li1", node_track), "supply": supply["met1"],
@@ -211,8 +211,12 @@ def well_tap(layout, half, y):
     place(cell, via_array(layout, "li1", "met1", grow="x", name=f"{cell.name}_ntap_via"), supply.center().x,
           tap_li.center().y)
     box(cell, "met1", supply.left, supply.bottom, supply.right, tap_li.center().y)
-    top = snap(drawn["tap"].box.top + RULE.nwell_enclose_ntap)
+    top = snap(drawn["nwell"].box.top)
     box(cell, "nwell", -EDGE, p_diff.bottom - RULE.nwell_enclose_pdiff, p_diff.right + RULE.nwell_enclose_pdiff, top)
+
+    # Implant out to the side and top edges, where it merges with the neighbours'
+    implant = drawn["implant"].box
+    box(cell, "nsdm", -EDGE, implant.bottom, implant.right, top)
     return top
 
 
@@ -304,6 +308,8 @@ def tcam_cell(layout, sizes):
     # Substrate tap under the VSS rail, and the compare ground down to it
     ground_tap = place(cell, tap(layout, "ptap", length=width - 2 * EDGE, name="tcam_cell_ptap"),
                        EDGE, RULE.implant_enclose_diff)
+    implant = ground_tap["implant"].box
+    box(cell, "psdm", 0, 0, width, implant.top)
     tap_li = ground_tap["li1"].box
     count = int((tap_li.width() - 0.4) / 1.0) + 1
     for index in range(count):
