@@ -1,5 +1,9 @@
 PYTHON ?= python3
 JOBS ?= 2
+
+# CI sets TIMED to a wrapper that prints each step's wall and CPU time
+TIMED ?=
+timed = $(if $(TIMED),$(TIMED) '$(1)')
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 SCHEMATICS = tcam_cell
@@ -28,14 +32,19 @@ build/gds/%.gds: $(GENERATORS)
 
 build/gds/tcam_cell.gds: build/netlist/tcam_cell.spice
 
-test: all unit signoff pending
+test:
+	$(call timed,build) $(MAKE) --no-print-directory all
+	$(call timed,unit tests) $(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run -j $(JOBS) signoff/primitives.toml
-	signoff run -j $(JOBS) signoff/tcam16x16.toml
+signoff: signoff-primitives signoff-tcam16x16
+
+signoff-%: all
+	$(call timed,signoff $*) signoff run -j $(JOBS) signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,40 @@
+# hadal-tiles
+
+hadal-tiles is a Python library, `hadal_tiles`, of SKY130 layout primitives and the ternary CAM (TCAM) blocks we build from them. The first block is `tcam16x16`, a 16-word by 16-bit NOR-type TCAM macro built only from 1.8 V kit transistors. The generators draw the layouts with KLayout's Python module, the leaf cells' schematics are drawn in xschem, and the benches run in ngspice.
+
+## Getting started
+
+The machine needs Python 3.11 or newer, the SKY130 PDK in `$PDK_ROOT/sky130A`, and xschem, ngspice, Magic, Netgen, KLayout and `signoff` on the PATH. On a fresh machine, two commands do all the set-up and testing. The first installs the package with its Python dependencies, builds every layout and netlist of the macro into `build/` and signs it off. The second runs the unit tests and both sign-off runs, and then prints the pending list.
+
+```
+python3 -m pip install -e . && make signoff
+make test
+```
+
+`make test JOBS=4` gives each sign-off run four cores. CI (`.ci/run`) runs `make test` with a job count of the smaller of the core count and the available memory in GB divided by 4, and prints the wall and CPU time of each step. Signoff reports no CPU time of its own, so CI measures it.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool. It is not part of this repository, and the project needs it on every machine that builds or tests the macro. Only a run whose last line is SIGNOFF PASS is signed off.
+
+| configuration | what it judges |
+|---|---|
+| `signoff/primitives.toml` | DRC, LVS and extraction of the primitives' test instances |
+| `signoff/tcam16x16.toml` | the macro and its cells against the specification |
+
+Today both runs end with SIGNOFF OPEN. That means that every item that fails is an open item in `signoff/pending`, which gives the reason for each, along with the cells, benches and checks that are not built yet.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `hadal_tiles/` | the Python package: technology data, primitives and cell generators |
+| `xschem/` | schematics and symbols of the leaf cells |
+| `benches/` | ngspice decks |
+| `budgets/` | per-net resistance and via rules |
+| `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
+| `tests/` | unit tests, with our own inputs in `cases/`, files from elsewhere in `fixtures/` and fault patches in `faults/` |
+| `views/` | committed views for integrators: LEF, Verilog and Liberty |
+| `doc/` | design notes |
+
+The design notes, which explain how the cells and the macro work and why, are in `doc/`.
