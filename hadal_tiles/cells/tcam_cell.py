@@ -28,6 +28,9 @@ SHIELD_SPACE = 0.9
 
 RAIL_HEIGHT = 0.48
 
+# As wide as the via plates along it, which would otherwise leave narrow notches
+GROUND_STRAP = 0.4
+
 # Gate contacts of neighbouring gates at contacted pitch are staggered by this much, which
 # keeps their poly bars 0.21 um apart corner to corner and their li1 0.17 um apart.
 _BAR = RULE.licon_size + 2 * RULE.poly_enclose_licon_end
@@ -196,6 +199,7 @@ def storage(layout, sizes, half):
         "word_b": n[0]["gate_bottom"], "word": n[3]["gate_bottom"],
         "diff": Port("diff", n[0]["diff"].box + n[3]["diff"].box),
         "p_diff": Port("diff", p[0]["diff"].box + p[1]["diff"].box),
+        "pull_up_contact": p[1]["gate_top"],
     }
     return Drawn(cell, ports)
 
@@ -268,10 +272,14 @@ def tcam_cell(layout, sizes):
                         ground_tap_top + RULE.poly_licon_pdiff_space - halves["x"]["word"].box.bottom))
 
     # VDD rail above the higher search-gate contact, n-well tap under it
+    # and above the pull-up's gate contact, whichever is higher
     search_top = max(strip["slb_met2"].box.top, strip["sl_met2"].box.top)
-    supply_bottom = snap(n_bottom + search_top + RULE.met1_space)
-    supply_center = snap(supply_bottom + RAIL_HEIGHT / 2)
-    ntap_y = snap(supply_center - n_bottom - RULE.tap_enclose_licon_end - RULE.licon_size / 2)
+    tap_middle = RULE.tap_enclose_licon_end + RULE.licon_size / 2
+    pull_up_clearance = max(RULE.poly_enclose_licon_end + RULE.poly_tap_space, RULE.poly_licon_diff_space)
+    supply_center = snap(n_bottom + max(search_top + RULE.met1_space + RAIL_HEIGHT / 2,
+                                        halves["x"]["pull_up_contact"].box.top + pull_up_clearance + tap_middle))
+    supply_bottom = snap(supply_center - RAIL_HEIGHT / 2)
+    ntap_y = snap(supply_center - n_bottom - tap_middle)
 
     tops = [well_tap(layout, halves[half], ntap_y) for half in ("x", "y")]
     storage_width = snap(halves["x"]["diff"].box.right)
@@ -336,7 +344,7 @@ def tcam_cell(layout, sizes):
         box(cell, "met3", 0, y - SHIELD_WIDTH / 2, width, y + SHIELD_WIDTH / 2)
     for half in (left, right):
         x = half["ground"].center.x
-        box(cell, "met2", x - 0.1, rail_top / 2, x + 0.1, shields[1])
+        box(cell, "met2", x - GROUND_STRAP / 2, rail_top / 2, x + GROUND_STRAP / 2, shields[1])
         place(cell, via_array(layout, "met1", "met2", name="tcam_cell_ground_via"), x, rail_top / 2)
         for y in shields:
             place(cell, via_array(layout, "met2", "met3", name="tcam_cell_shield_via"), x, y)
