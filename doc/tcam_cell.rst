@@ -76,8 +76,11 @@ Area
 ----
 
 Sign-off measures the bounding box at 35.4 um2, under both the 70 um2 limit
-and the 45 um2 stretch row (``signoff run signoff/tcam16x16.toml``). Split in
-bands of the bounding box, it goes as follows.
+and the 45 um2 stretch row (``signoff run signoff/tcam16x16.toml``). We split
+it by hand into bands of the bounding box. The substrate tap band ends at the
+tap's implant edge (0.66 um), the n-well tap band starts where the well
+encloses the n-well tap (4.20 um), and the storage and compare columns meet
+halfway across the 0.27 um diffusion gaps.
 
 =======================================  =========  =======
 part                                     um2        share
@@ -134,4 +137,6 @@ compare devices at a quarter of W (0.42 um) and twice L (0.30 um). ngspice
 gives a value with no model error, and the stack current falls from 266.5 uA
 to 37.5 uA, 7.1 times less. The ratio of W/L alone predicts 8 times. This is
 the groundwork for the compare-stack fault of the architecture's fault table,
-which comes with the search bench.
+which comes with the search bench. The fault's patch edits the schematic only,
+since the layout follows it, and in a scratch sign-off run outside CI the cell
+drawn at the quartered size passed DRC and LVS.
