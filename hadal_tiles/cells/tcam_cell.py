@@ -271,8 +271,7 @@ def tcam_cell(layout, sizes):
     n_bottom = snap(max(rail_top + RULE.met1_space + word_half - halves["x"]["word"].center.y,
                         ground_tap_top + RULE.poly_licon_pdiff_space - halves["x"]["word"].box.bottom))
 
-    # VDD rail above the higher search-gate contact, n-well tap under it
-    # and above the pull-up's gate contact, whichever is higher
+    # VDD rail and n-well taps clear of both the searchline and the pull-up contacts
     search_top = max(strip["slb_met2"].box.top, strip["sl_met2"].box.top)
     tap_middle = RULE.tap_enclose_licon_end + RULE.licon_size / 2
     pull_up_clearance = max(RULE.poly_enclose_licon_end + RULE.poly_tap_space, RULE.poly_licon_diff_space)
@@ -293,8 +292,8 @@ def tcam_cell(layout, sizes):
     right = place(cell, halves["y"], width - EDGE, n_bottom, mirror_x=True, rotation=180)
 
     # One n implant from each half to the strip
-    for half, gap_left, gap_right in ((left, left["diff"].box.right, middle["diff"].box.left),
-                                      (right, middle["diff"].box.right, right["diff"].box.left)):
+    for gap_left, gap_right in ((left["diff"].box.right, middle["diff"].box.left),
+                                (middle["diff"].box.right, right["diff"].box.left)):
         box(cell, "nsdm", gap_left, middle["diff"].box.bottom - RULE.implant_enclose_diff, gap_right,
             middle["diff"].box.top + RULE.implant_enclose_diff)
 
@@ -308,10 +307,10 @@ def tcam_cell(layout, sizes):
     box(cell, "met1", 0, supply_bottom, width, supply_bottom + RAIL_HEIGHT)
     word_y = left["word"].center.y
     box(cell, "met1", 0, word_y - word_half, width, word_y + word_half)
+    word_via = via_array(layout, "li1", "met1", grow="x", name="tcam_cell_word_via")
     for half in (left, right):
         for key in ("word", "word_b"):
-            place(cell, via_array(layout, "li1", "met1", grow="x", name="tcam_cell_word_via"),
-                  half[key].center.x, word_y)
+            place(cell, word_via, half[key].center.x, word_y)
 
     # Substrate tap under the VSS rail, and the compare ground down to it
     ground_tap = place(cell, tap(layout, "ptap", length=width - 2 * EDGE, name="tcam_cell_ptap"),
@@ -320,16 +319,18 @@ def tcam_cell(layout, sizes):
     box(cell, "psdm", 0, 0, width, implant.top)
     tap_li = ground_tap["li1"].box
     count = int((tap_li.width() - 0.4) / 1.0) + 1
+    tap_via = via_array(layout, "li1", "met1", grow="x", name="tcam_cell_ptap_via")
     for index in range(count):
         x = tap_li.left + 0.2 + index * (tap_li.width() - 0.4) / max(count - 1, 1)
-        place(cell, via_array(layout, "li1", "met1", grow="x", name="tcam_cell_ptap_via"), x, tap_li.center().y)
+        place(cell, tap_via, x, tap_li.center().y)
     ground = middle["ground"].box
     box(cell, "li1", ground.left, tap_li.bottom, ground.right, ground.bottom + 0.01)
 
     # Matchline: both drain columns on met1, one stack up to met3 over the ground column
     match_y = snap(n_bottom + strip["diff"].box.height() / 2)
+    match_contact = via_array(layout, "li1", "met1", name="tcam_cell_match_contact")
     for key in ("ml_left", "ml_right"):
-        place(cell, via_array(layout, "li1", "met1", name="tcam_cell_match_contact"), middle[key].center.x, match_y)
+        place(cell, match_contact, middle[key].center.x, match_y)
     box(cell, "met1", middle["ml_left"].center.x - 0.16, match_y - 0.16, middle["ml_right"].center.x + 0.16,
         match_y + 0.16)
     place(cell, via_array(layout, "met1", "met3", name="tcam_cell_match_stack"), middle["ground"].center.x, match_y)
@@ -342,12 +343,14 @@ def tcam_cell(layout, sizes):
         raise LayoutError("matchline shields do not fit inside the cell")
     for y in shields:
         box(cell, "met3", 0, y - SHIELD_WIDTH / 2, width, y + SHIELD_WIDTH / 2)
+    ground_via = via_array(layout, "met1", "met2", name="tcam_cell_ground_via")
+    shield_via = via_array(layout, "met2", "met3", name="tcam_cell_shield_via")
     for half in (left, right):
         x = half["ground"].center.x
         box(cell, "met2", x - GROUND_STRAP / 2, rail_top / 2, x + GROUND_STRAP / 2, shields[1])
-        place(cell, via_array(layout, "met1", "met2", name="tcam_cell_ground_via"), x, rail_top / 2)
+        place(cell, ground_via, x, rail_top / 2)
         for y in shields:
-            place(cell, via_array(layout, "met2", "met3", name="tcam_cell_shield_via"), x, y)
+            place(cell, shield_via, x, y)
 
     # Vertical lines on met2, full height
     lines = {"BLXB": left["bit_b"], "BLX": left["bit"], "SLB": middle["slb_met2"], "SL": middle["sl_met2"],
