@@ -77,7 +77,3 @@ def place(parent, drawn, x=0.0, y=0.0, mirror_x=False, rotation=0):
     transform = db.DCplxTrans(1.0, rotation, mirror_x, db.DVector(snap(x), snap(y)))
     parent.insert(db.DCellInstArray(drawn.cell.cell_index(), transform))
     return {name: port.moved(transform) for name, port in drawn.ports.items()}
-
-
-def bounding_box(cell):
-    return cell.dbbox()

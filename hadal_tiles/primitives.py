@@ -93,9 +93,9 @@ def mos(layout, type="nfet", width=0.42, length=0.15, fingers=1, gate_contacts="
     the left. gate_contacts puts a poly bar with a contact over every gate at the bottom,
     the top, both ends or neither, gate_extension farther out than the nearest legal place.
     left_spacing and right_spacing move the end contact columns that much farther from the
-    end gates, which leaves room for a diffusion jog to a wider neighbour.
-    Contacts in each column are packed up from the
-    diffusion's lower edge, so two devices of different width that share a column line up.
+    end gates, which leaves room for a diffusion jog to a wider neighbour. Contacts in each
+    column are packed up from the diffusion's lower edge, so two devices of different width
+    that share a column line up.
     """
     if type not in ("nfet", "pfet"):
         raise LayoutError(f"unknown MOS type {type!r}; expected nfet or pfet")

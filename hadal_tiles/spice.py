@@ -93,3 +93,14 @@ def measure(deck, folder, names, timeout=TIMEOUT_SECONDS):
     if missing:
         raise SpiceError(f"ngspice printed no value for {', '.join(missing)} in {folder}")
     return {name: values[name.lower()] for name in names}
+
+
+def resized(text, devices, **values):
+    """A netlist with parameters of the named device lines set, such as W=0.42, each found exactly once."""
+    for device in devices:
+        for key, value in values.items():
+            pattern = rf"(^{re.escape(device)} .*?\b{key}=)\S+"
+            text, count = re.subn(pattern, rf"\g<1>{value}", text, flags=re.M)
+            if count != 1:
+                raise SpiceError(f"the netlist has {count} lines of {device} with {key}=, not one")
+    return text

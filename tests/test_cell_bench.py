@@ -12,15 +12,6 @@ FIGURES = ["write_errors", "read_flips", "read_swing_mv", "stack_x_ua", "stack_y
            "x_read_a", "y_read_a", "x_read_b", "y_read_b"]
 
 
-def resize(text, devices, **sizes):
-    """The netlist with the named devices' W or L changed."""
-    for device in devices:
-        for key, value in sizes.items():
-            text, count = re.subn(rf"(^{device} .*?\b{key}=)\S+", rf"\g<1>{value}", text, flags=re.M)
-            assert count == 1, f"{device} has no {key}"
-    return text
-
-
 def run_bench(folder, netlist_text, corner=("ss", 1.62, 100), bitline="25f"):
     """The cell bench as sign-off runs it: models, temperature and vdd first, then the cell, then the deck."""
     title, body = BENCH.read_text().split("\n", 1)
@@ -52,19 +43,19 @@ def test_cell_as_drawn_passes(schematic, tmp_path):
 
 
 def test_strong_pull_ups_give_write_errors(schematic, tmp_path):
-    netlist = resize(schematic, ["XMXP", "XMXBP", "XMYP", "XMYBP"], W="4")
+    netlist = spice.resized(schematic, ["XMXP", "XMXBP", "XMYP", "XMYBP"], W="4")
     assert run_bench(tmp_path, netlist)["write_errors"] >= 1
 
 
 def test_weak_cell_on_heavy_bitlines_flips(schematic, tmp_path):
-    netlist = resize(schematic, ["XMXA", "XMXBA", "XMYA", "XMYBA"], W="8")
-    netlist = resize(netlist, ["XMXN", "XMXBN", "XMYN", "XMYBN"], W="0.42", L="1")
+    netlist = spice.resized(schematic, ["XMXA", "XMXBA", "XMYA", "XMYBA"], W="8")
+    netlist = spice.resized(netlist, ["XMXN", "XMXBN", "XMYN", "XMYBN"], W="0.42", L="1")
     assert run_bench(tmp_path, netlist, corner=("ff", 1.98, -40), bitline="2p")["read_flips"] >= 1
 
 
 @pytest.mark.parametrize("weak", [["XMCX", "XMCSLB"], ["XMCY", "XMCSL"]])
 def test_weaker_stack_sets_the_figure_in_either_half(schematic, tmp_path, weak):
-    values = run_bench(tmp_path, resize(schematic, weak, L="0.3"))
+    values = run_bench(tmp_path, spice.resized(schematic, weak, L="0.3"))
     weak_half, strong_half = ("stack_x_ua", "stack_y_ua") if "XMCX" in weak else ("stack_y_ua", "stack_x_ua")
     assert values[weak_half] < 0.8 * values[strong_half]
     check_worst_picks(values)
@@ -72,7 +63,7 @@ def test_weaker_stack_sets_the_figure_in_either_half(schematic, tmp_path, weak):
 
 @pytest.mark.parametrize("weak", [["XMXA", "XMXBA"], ["XMYA", "XMYBA"]])
 def test_slower_read_sets_the_swing_in_either_half(schematic, tmp_path, weak):
-    values = run_bench(tmp_path, resize(schematic, weak, L="0.6"))
+    values = run_bench(tmp_path, spice.resized(schematic, weak, L="0.6"))
     x_swing = min(values["x_read_a"], values["x_read_b"])
     y_swing = min(values["y_read_a"], values["y_read_b"])
     assert (x_swing < y_swing) == ("XMXA" in weak)

@@ -5,11 +5,8 @@ from pathlib import Path
 import pytest
 
 from hadal_tiles import spice
-from hadal_tiles.technology import pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "xschem" / "tcam_cell.sch"
-SYMBOL = ROOT / "xschem" / "tcam_cell.sym"
 NETLIST = ROOT / "build" / "netlist" / "tcam_cell.spice"
 COMPARE_DEVICES = ("XMCX", "XMCSLB", "XMCY", "XMCSL")
 VDD = 1.62
@@ -42,35 +39,24 @@ print stack_ua
 
 
 def schematic_netlist():
-    """The schematic's netlist in build/, made again with xschem when it is missing or older than its sources."""
-    if NETLIST.is_file() and all(NETLIST.stat().st_mtime >= source.stat().st_mtime for source in (SCHEMATIC, SYMBOL)):
-        return NETLIST
-    NETLIST.parent.mkdir(parents=True, exist_ok=True)
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
-    rcfile = pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    command = ["xschem", "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory", "--tcl", "set top_is_subckt 1",
-               "--rcfile", str(rcfile), "-o", str(NETLIST.parent), "-N", NETLIST.name, str(SCHEMATIC)]
+    """The schematic's netlist in build/, which make writes again when it is missing or stale."""
     try:
-        subprocess.run(command, cwd=ROOT, check=True, capture_output=True, timeout=120)
+        subprocess.run(["make", "--no-print-directory", "netlists"], cwd=ROOT, check=True, capture_output=True,
+                       timeout=120)
     except (OSError, subprocess.SubprocessError) as error:
-        pytest.fail(f"xschem could not netlist {SCHEMATIC}: {error}")
+        pytest.fail(f"make netlists could not write {NETLIST}: {error}")
     if not NETLIST.is_file():
-        pytest.fail(f"xschem wrote no {NETLIST}")
+        pytest.fail(f"make netlists wrote no {NETLIST}")
     return NETLIST
 
 
 def quartered(text):
-    """The netlist with each compare device at a quarter of its width and twice its length."""
-    lines, edited = text.split("\n"), []
-    for number, line in enumerate(lines):
-        if line.split(" ", 1)[0] in COMPARE_DEVICES:
-            line, widths = re.subn(r"\bW=1\.68(?=\s)", "W=0.42", line)
-            line, lengths = re.subn(r"\bL=0\.15(?=\s)", "L=0.30", line)
-            if widths == lengths == 1:
-                lines[number] = line
-                edited.append(line.split(" ", 1)[0])
-    assert sorted(edited) == sorted(COMPARE_DEVICES), f"only {edited} were found at W=1.68 L=0.15"
-    return "\n".join(lines)
+    """The netlist with each compare device, drawn at W 1.68 and L 0.15, at a quarter of W and twice L."""
+    for device in COMPARE_DEVICES:
+        line = re.search(rf"^{device} .*$", text, re.M)
+        assert line, f"{device} is missing"
+        assert re.search(r"\bL=0\.15\s.*\bW=1\.68\s", line[0]), f"{device} is not drawn at W=1.68 L=0.15"
+    return spice.resized(text, COMPARE_DEVICES, W="0.42", L="0.30")
 
 
 def stack_current(netlist, folder):

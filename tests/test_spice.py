@@ -71,3 +71,14 @@ def test_time_out_fails(tmp_path):
 def test_unknown_kit_fails():
     with pytest.raises(RuntimeError, match="nokit"):
         spice.model_library("nokit")
+
+
+def test_resized_sets_only_the_named_device():
+    text = "XM1 d g s b nfet L=0.15 W=1.68 nf=1\nXM10 d g s b nfet L=0.15 W=1.68 nf=1\n"
+    assert spice.resized(text, ["XM1"], W="0.42") == (
+        "XM1 d g s b nfet L=0.15 W=0.42 nf=1\nXM10 d g s b nfet L=0.15 W=1.68 nf=1\n")
+
+
+def test_resized_fails_on_a_missing_device():
+    with pytest.raises(spice.SpiceError, match="0 lines of XM2"):
+        spice.resized("XM1 d g s b nfet L=0.15 W=1.68\n", ["XM2"], W="0.42")
