@@ -6,17 +6,20 @@ TIMED ?=
 timed = $(if $(TIMED),$(TIMED) '$(1)')
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-SCHEMATICS = tcam_cell
+SCHEMATICS = tcam_cell dummy_cell replica_cell replica_load ml_sense sl_driver control
 LAYOUTS = via_stack_test nfet4_test pfet4_test tcam_cell
-NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice)
+NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tcam16x16.spice
+BENCHES = build/benches/search.sp
 GDS = $(LAYOUTS:%=build/gds/%.gds)
 GENERATORS = $(wildcard hadal_tiles/*.py hadal_tiles/cells/*.py)
 
-.PHONY: all netlists layouts test unit signoff pending lock clean
+.PHONY: all netlists layouts benches test unit signoff pending lock clean
 
-all: netlists layouts
+all: netlists layouts benches
 
 netlists: $(NETLISTS)
+
+benches: $(BENCHES)
 
 layouts: $(GDS)
 
@@ -26,6 +29,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
 		--rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
 	test -s $@
+
+# The array's schematic and the search bench are typed out by scripts, whose
+# committed outputs sign-off compares with these.
+build/netlist/tcam16x16.spice: xschem/array_netlist.py
+	mkdir -p build/netlist
+	$(PYTHON) xschem/array_netlist.py $@
+
+build/benches/search.sp: benches/search_bench.py
+	mkdir -p build/benches
+	$(PYTHON) benches/search_bench.py build/benches
 
 build/gds/%.gds: $(GENERATORS)
 	$(PYTHON) -m hadal_tiles.build build/gds $*

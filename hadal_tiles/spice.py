@@ -104,3 +104,14 @@ def resized(text, devices, **values):
             if count != 1:
                 raise SpiceError(f"the netlist has {count} lines of {device} with {key}=, not one")
     return text
+
+
+def folded(words, width=100):
+    """Words joined into netlist lines of about width characters, continued with '+'."""
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += (" " if line else "") + word
+    return "\n".join(lines + [line])

@@ -82,3 +82,15 @@ def test_resized_sets_only_the_named_device():
 def test_resized_fails_on_a_missing_device():
     with pytest.raises(spice.SpiceError, match="0 lines of XM2"):
         spice.resized("XM1 d g s b nfet L=0.15 W=1.68\n", ["XM2"], W="0.42")
+
+
+def test_folded_continues_long_lines():
+    text = spice.folded(["x1"] + [f"net{index}" for index in range(40)] + ["cell"], width=30)
+    lines = text.splitlines()
+    assert all(len(line) <= 30 for line in lines)
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert text.replace("\n+", "").split() == ["x1"] + [f"net{index}" for index in range(40)] + ["cell"]
+
+
+def test_folded_keeps_a_word_longer_than_the_width():
+    assert spice.folded(["a" * 12, "b"], width=5) == "a" * 12 + "\n+ b"

@@ -1,0 +1,119 @@
+"""Type out the schematic netlist of a TCAM array from its leaf cells.
+
+    python3 xschem/array_netlist.py [OUTPUT]
+
+writes tcam16x16 to xschem/tcam16x16.spice, or to OUTPUT. The leaf cells come
+from their own xschem schematics, so the array holds no device size.
+"""
+
+import sys
+from pathlib import Path
+
+from hadal_tiles.spice import folded
+
+HERE = Path(__file__).resolve().parent
+OUTPUT = HERE / "tcam16x16.spice"
+
+# Port order of each leaf cell, as its symbol gives it
+LEAF_PORTS = {
+    "tcam_cell": "ML SL SLB WL BLX BLXB BLY BLYB VDD VSS",
+    "dummy_cell": "ML SL SLB WL BLX BLXB BLY BLYB VDD VSS",
+    "replica_cell": "ML SL SLB WL BLX BLXB BLY BLYB VDD VSS",
+    "replica_load": "ML PRE_N VDDML VDD VSS",
+    "ml_sense": "ML PRE_N WIN WIN_N MATCH VDDML VDD VSS",
+    "sl_driver": "KEY KMASK LE LE_N SLEN SL SLB VDDSL VDD VSS",
+    "control": "CLK SE RML RSL SLEN LE LE_N PRE_N WIN WIN_N SAE VDD VSS",
+}
+
+
+def bus(name, count):
+    return [f"{name}{index}" for index in range(count)]
+
+
+# Each part of the search path has a supply of its own, so that a bench can
+# integrate each part's energy: the matchline precharge, the searchline
+# drivers' output stages and the sense stages. Control, latches and the
+# cells share VDD.
+SUPPLIES = ["VDD", "VDDML", "VDDSL", "VDDSENSE", "VSS"]
+
+
+def ports(words, bits):
+    """The array's ports. The wordlines and bitlines are ports until the write and read periphery exists."""
+    return (["CLK", "SE"] + bus("KEY", bits) + bus("KMASK", bits) + bus("MATCH", words) + bus("WL", words)
+            + bus("BLX", bits) + bus("BLXB", bits) + bus("BLY", bits) + bus("BLYB", bits) + SUPPLIES)
+
+
+def instance(name, cell, **nets):
+    """One instance line, with every port of the leaf cell given a net by name."""
+    order = LEAF_PORTS[cell].split()
+    if sorted(nets) != sorted(order):
+        raise ValueError(f"{name}: {cell} has ports {order}, given {sorted(nets)}")
+    return f"x{name} " + " ".join(nets[port] for port in order) + f" {cell}"
+
+
+def supplies(vdd="VDD"):
+    return {"VDD": vdd, "VSS": "VSS"}
+
+
+def array(name, words, bits):
+    """The subcircuit text of one array.
+
+    The replica column sits at the far end of every matchline from the sense
+    stages, and the replica word is the last row, farthest from the searchline
+    drivers. Column 0 is the real column next to the replica column.
+    """
+    rows = [folded([".subckt", name] + ports(words, bits))]
+
+    # Control and the shared periphery signals
+    rows.append("* control")
+    rows.append(instance("control", "control", CLK="CLK", SE="SE", RML="RML", RSL="RSLB", SLEN="SLEN", LE="LE",
+                         LE_N="LE_N", PRE_N="PRE_N", WIN="WIN", WIN_N="WIN_N", SAE="SAE", **supplies()))
+
+    # Searchline drivers. The replica column's key and mask are tied low, so its SLB rises on every search.
+    rows.append("* searchline drivers")
+    for bit in range(bits):
+        rows.append(instance(f"driver{bit}", "sl_driver", KEY=f"KEY{bit}", KMASK=f"KMASK{bit}", LE="LE",
+                             LE_N="LE_N", SLEN="SLEN", SL=f"SL{bit}", SLB=f"SLB{bit}", VDDSL="VDDSL",
+                             **supplies()))
+    rows.append(instance("driver_replica", "sl_driver", KEY="VSS", KMASK="VSS", LE="LE", LE_N="LE_N",
+                         SLEN="SLEN", SL="RSL", SLB="RSLB", VDDSL="VDDSL", **supplies()))
+
+    # Words: the replica column's dummy cell, the real cells and the sense stage
+    for word in range(words):
+        rows.append(f"* word {word}")
+        rows.append(instance(f"dummy_{word}", "dummy_cell", ML=f"ML{word}", SL="RSL", SLB="RSLB", WL="VSS",
+                             BLX="VDD", BLXB="VDD", BLY="VDD", BLYB="VDD", **supplies()))
+        for bit in range(bits):
+            rows.append(instance(f"cell_{word}_{bit}", "tcam_cell", ML=f"ML{word}", SL=f"SL{bit}", SLB=f"SLB{bit}",
+                                 WL=f"WL{word}", BLX=f"BLX{bit}", BLXB=f"BLXB{bit}", BLY=f"BLY{bit}",
+                                 BLYB=f"BLYB{bit}", **supplies()))
+        rows.append(instance(f"sense{word}", "ml_sense", ML=f"ML{word}", PRE_N="PRE_N", WIN="WIN", WIN_N="WIN_N",
+                             MATCH=f"MATCH{word}", VDDML="VDDML", **supplies("VDDSENSE")))
+
+    # The replica word: a one-bit miss in the replica column, dummy cells on the real columns,
+    # and the extra load with its scaled precharge at the sense end
+    rows.append("* replica word")
+    rows.append(instance("replica_cell", "replica_cell", ML="RML", SL="RSL", SLB="RSLB", WL="VSS", BLX="VDD",
+                         BLXB="VDD", BLY="VDD", BLYB="VDD", **supplies()))
+    for bit in range(bits):
+        rows.append(instance(f"replica_{bit}", "dummy_cell", ML="RML", SL=f"SL{bit}", SLB=f"SLB{bit}", WL="VSS",
+                             BLX=f"BLX{bit}", BLXB=f"BLXB{bit}", BLY=f"BLY{bit}", BLYB=f"BLYB{bit}", **supplies()))
+    rows.append(instance("replica_load", "replica_load", ML="RML", PRE_N="PRE_N", VDDML="VDDML", **supplies()))
+    rows.append(".ends")
+    return "\n".join(rows) + "\n"
+
+
+def netlist():
+    header = (f"* Generated by xschem/array_netlist.py from the leaf cells' schematics; do not edit.\n"
+              f"* Run python3 xschem/array_netlist.py to write it again.\n")
+    return header + array("tcam16x16", 16, 16)
+
+
+def main(arguments):
+    output = Path(arguments[0]) if arguments else OUTPUT
+    output.write_text(netlist())
+    print(output)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
