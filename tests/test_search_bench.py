@@ -1,0 +1,231 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from hadal_tiles import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+specification = importlib.util.spec_from_file_location("search_bench", ROOT / "benches" / "search_bench.py")
+search_bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(search_bench)
+
+VDD = 1.8
+# The measuring clock rises through VDD / 2 halfway along its first edge.
+EDGE_NS = search_bench.FIRST_EDGE + search_bench.EDGE / 2
+MISS, NEVER_FAR = search_bench.ONE_BIT_MISSES
+
+
+@pytest.fixture(scope="module")
+def table():
+    return search_bench.table()
+
+
+def far_column_dont_care(table, word):
+    words = list(table.words)
+    words[word] = search_bench.flipped(words[word], search_bench.FAR_COLUMN, "x")
+    return search_bench.Table(tuple(words), table.keys)
+
+
+# Table.matches, on words whose first cells are under test and the rest don't care
+
+def padded(*cells):
+    return tuple(cell + "x" * (search_bench.BITS - len(cell)) for cell in cells)
+
+
+def test_dont_care_matches_both_values():
+    cells = search_bench.Table(padded("x"), ())
+    assert cells.matches(0, 0) and cells.matches(0, 1)
+
+
+def test_never_match_misses_both_values():
+    cells = search_bench.Table(padded("n"), ())
+    assert not cells.matches(0, 0) and not cells.matches(0, 1)
+
+
+def test_stored_value_matches_only_itself():
+    cells = search_bench.Table(padded("0", "1"), ())
+    assert cells.matches(0, 0) and not cells.matches(0, 1)
+    assert cells.matches(1, 1) and not cells.matches(1, 0)
+
+
+def test_garbled_cell_fails():
+    with pytest.raises((ValueError, KeyError)):
+        search_bench.Table(padded("-"), ()).matches(0, 0)
+
+
+def test_short_word_fails():
+    with pytest.raises(ValueError):
+        search_bench.Table(("0110",), ())
+
+
+@pytest.mark.parametrize("bit", range(4))
+def test_one_wrong_bit_misses(bit):
+    word = search_bench.Table(padded("0110"), ())
+    assert word.matches(0, 0b0110)
+    assert not word.matches(0, 0b0110 ^ (1 << bit))
+
+
+# The table
+
+def test_each_energy_word_matches_its_key(table):
+    for word in range(search_bench.ENERGY_KEYS):
+        assert table.matches(word, table.keys[word]), word
+
+
+@pytest.mark.parametrize("word", search_bench.ONE_BIT_MISSES)
+def test_one_bit_miss_words_miss_only_in_the_far_column(table, word):
+    assert not table.matches(word, table.keys[0])
+    assert far_column_dont_care(table, word).matches(word, table.keys[0])
+
+
+def test_far_column_miss_goes_through_the_x_stack(table):
+    assert not (table.keys[0] >> search_bench.FAR_COLUMN) & 1
+    assert table.words[search_bench.MISS_WORD][search_bench.FAR_COLUMN] == "1"
+
+
+def test_dont_care_word_matches_and_never_word_misses_every_key(table):
+    keys = set(table.keys) | {0, (1 << search_bench.BITS) - 1, table.keys[0] ^ (1 << search_bench.FAR_COLUMN)}
+    for key in keys:
+        assert table.matches(search_bench.DONT_CARE_WORD, key), key
+        assert not table.matches(search_bench.NEVER_WORD, key), key
+
+
+def test_same_seed_gives_the_same_table(table):
+    assert search_bench.table(search_bench.SEED) == table
+
+
+# The deck's control lines, run on synthetic waveforms
+
+# Times below are written as if the first search edge were at 1 ns and moved with it.
+OFFSET = search_bench.FIRST_EDGE - 1.0
+
+
+def constant(level):
+    return f"pwl(0 {level:g})"
+
+
+def falling(crossing_ns, low=0.0):
+    """A MATCH that falls through VDD / 2 at crossing_ns, then settles at low."""
+    crossing_ns += OFFSET
+    start, end = crossing_ns - 0.025, crossing_ns + 0.025
+    return f"pwl(0 {VDD:g} {start:g}n {VDD:g} {end:g}n 0 {crossing_ns + 0.5:g}n {low:g})"
+
+
+# Nodes of the macro that the stage measures read once word 8's MATCH has
+# fallen. Voltage sources inside empty subcircuits give them their names.
+STAGE_NODES = f"""xdut fake_macro
+.subckt fake_macro
+vslen slen 0 pwl(0 0 {1.1 + OFFSET:g}n 0 {1.15 + OFFSET:g}n {VDD:g})
+vslb slb{search_bench.FAR_COLUMN} 0 pwl(0 0 {1.2 + OFFSET:g}n 0 {1.25 + OFFSET:g}n {VDD:g})
+vml ml{MISS} 0 pwl(0 {VDD:g} {1.3 + OFFSET:g}n {VDD:g} {1.5 + OFFSET:g}n 0)
+xsense{MISS} fake_sense
+.ends
+.subckt fake_sense
+vso so 0 pwl(0 0 {1.6 + OFFSET:g}n 0 {1.65 + OFFSET:g}n {VDD:g})
+vq q 0 pwl(0 0 {1.7 + OFFSET:g}n 0 {1.75 + OFFSET:g}n {VDD:g})
+.ends
+"""
+
+
+def run(folder, matches, lines, names, stages=False):
+    """A deck of the measuring clock, a constant supply and half level, and the given MATCH waveforms."""
+    clock = search_bench.pwl(search_bench.clock_points(search_bench.measuring_cycles(search_bench.table())))
+    sources = [f"vmatch{word} match{word} 0 {waveform}" for word, waveform in sorted(matches.items())]
+    deck = "\n".join([
+        "synthetic search deck",
+        f".param vdd = {VDD:g}",
+        f"vsupply supply 0 {VDD:g}",
+        f"vhalf half 0 {VDD / 2:g}",
+        f"vclk clk 0 {clock}",
+        *sources,
+        STAGE_NODES if stages else "",
+        ".control",
+        f"tran 5p {6.5 + OFFSET:g}n",
+        f"set trip = \"{VDD / 2:g}\"",
+        *search_bench.levels(),
+        *lines,
+        "print " + " ".join(names),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return spice.measure(deck, folder, names)
+
+
+def run_delay(folder, match8, match11, stages=False):
+    lines = search_bench.delay_lines(search_bench.measuring_cycles(search_bench.table()))
+    names = ["delay_ns", f"delay_{MISS}", f"delay_{NEVER_FAR}"]
+    return run(folder, {MISS: match8, NEVER_FAR: match11}, lines, names, stages)
+
+
+def test_delay_is_the_period_where_neither_match_falls(tmp_path):
+    values = run_delay(tmp_path, constant(VDD), constant(VDD))
+    assert values["delay_ns"] == pytest.approx(search_bench.PERIOD)
+
+
+def test_delay_is_the_period_where_only_one_word_falls(tmp_path):
+    # Word 8 is a one-bit miss too, so its MATCH never falling fails the row at the period.
+    values = run_delay(tmp_path, constant(VDD), falling(2.0))
+    assert values[f"delay_{NEVER_FAR}"] * 1e9 == pytest.approx(2.0 + OFFSET - EDGE_NS, abs=1e-3)
+    assert values["delay_ns"] == pytest.approx(search_bench.PERIOD)
+
+
+def test_delay_fails_without_a_match_output(tmp_path):
+    lines = search_bench.delay_lines(search_bench.measuring_cycles(search_bench.table()))
+    with pytest.raises(spice.SpiceError, match=f"match{NEVER_FAR}"):
+        run(tmp_path, {MISS: constant(VDD)}, lines, ["delay_ns"])
+
+
+@pytest.mark.parametrize("level, falls", [(VDD / 2 - 0.01, True), (VDD / 2 + 0.01, False)])
+def test_match_counts_as_fallen_only_below_half_at_the_read(tmp_path, level, falls):
+    values = run_delay(tmp_path, constant(VDD), falling(2.0, low=level))
+    expected = 2.0 + OFFSET - EDGE_NS if falls else search_bench.PERIOD
+    assert values[f"delay_{NEVER_FAR}"] * 1e9 == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("crossings", [(2.5, 2.0), (2.0, 2.5)])
+def test_delay_is_the_later_fall_in_either_order(tmp_path, crossings):
+    values = run_delay(tmp_path, falling(crossings[0]), falling(crossings[1]), stages=True)
+    assert values["delay_ns"] == pytest.approx(2.5 + OFFSET - EDGE_NS, abs=1e-3)
+
+
+def test_larger_and_smaller_in_either_order(tmp_path):
+    lines = [search_bench.larger("larger_ab", "2", "3"), search_bench.larger("larger_ba", "3", "2"),
+             search_bench.smaller("smaller_ab", "2", "3"), search_bench.smaller("smaller_ba", "3", "2")]
+    values = run(tmp_path, {}, lines, ["larger_ab", "larger_ba", "smaller_ab", "smaller_ba"])
+    assert values == {"larger_ab": 3, "larger_ba": 3, "smaller_ab": 2, "smaller_ba": 2}
+
+
+# A matching word that ends just above or below HIGH_FRACTION x VDD, and a
+# missing word just below or above LOW_FRACTION x VDD
+HIGH = search_bench.HIGH_FRACTION * VDD
+LOW = search_bench.LOW_FRACTION * VDD
+
+
+@pytest.mark.parametrize("high, low, wrong", [
+    (HIGH + 0.01, LOW - 0.01, 0),
+    (HIGH - 0.01, LOW - 0.01, 1),
+    (HIGH + 0.01, LOW + 0.01, 1),
+    (HIGH - 0.01, LOW + 0.01, 2),
+])
+def test_read_checks_count_levels_past_the_fractions(tmp_path, table, high, low, wrong):
+    expected = table.expected(table.keys[0])
+    matching, missing = search_bench.PROOF_WORD, search_bench.NEVER_WORD
+    assert expected[matching] and not expected[missing]
+    levels = {word: VDD if expected[word] else 0.0 for word in range(search_bench.WORDS)}
+    levels.update({matching: high, missing: low})
+    lines = ["let wrong = 0",
+             *search_bench.read_checks("measured", search_bench.measuring_cycles(table), table, "wrong")]
+    values = run(tmp_path, {word: constant(level) for word, level in levels.items()}, lines, ["wrong"])
+    assert values["wrong"] == wrong
+
+
+# The committed deck
+
+def test_deck_title_names_its_generator(table):
+    title = search_bench.search_deck(table).splitlines()[0]
+    assert "benches/search_bench.py" in title
+
+
+def test_committed_deck_is_the_generated_one(table):
+    assert (ROOT / "benches" / "search.sp").read_text() == search_bench.search_deck(table)
