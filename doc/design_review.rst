@@ -19,17 +19,17 @@ Findings
      - A latched miss reads 1 at the next edge, because precharge drops the strobe and reopens the latch.
      - Blocks a requirement
      - A window latch that only a search's rising edge opens and SAE closes.
-     - Not built yet: the pattern bench reading MATCH at the next edge and after a write, a read and an idle cycle. Pending row ``tcam16x16:spec:pattern``.
+     - In part. ``ml_sense`` has the window latch and ``control`` opens it only on a search's edge. The search bench reads every MATCH just before the next edge, after back-to-back searches and after 1 us of non-search cycles, with no wrong result at tt, ss and ff on the schematic (``signoff run signoff/tcam16x16.toml``, row ``search_match_errors``). Not built yet: the pattern bench reading MATCH after a write and a read. Pending row ``tcam16x16:spec:pattern``.
    * - R2
      - With the strobe timed by the replica alone, a weak stack gives a wrong MATCH and no delay to measure.
      - Blocks a requirement
      - MATCH follows the word's own sense stage, and a miss that never arrives is printed and counted.
-     - Not built yet: the compare-stack fault failing the delay row, and the sensitivity tool's planted case. Pending rows ``fault:quartered_stack`` and ``check:sensitivity``. Case 4 below changes what is printed.
+     - In part. The compare-stack fault (``tests/faults/weak_compare_stack.patch``) fails ``search_delay`` on the schematic: word 8's MATCH never falls before it is read, and the bench prints its 5 ns period at tt, ss and ff with 10 wrong MATCH results (``signoff run signoff/tcam16x16.toml``, check faults). Not built yet: the sensitivity tool's planted case. Pending row ``check:sensitivity``.
    * - R3
      - Compare devices of 0.64 um quartered have no model and break difftap.2, so the fault cannot run.
      - Blocks a requirement
      - Compare devices of at least 1.68 um, and a fault patch that edits schematic and layout together.
-     - ``tests/test_quartered_stack.py`` runs the quartered cell at ss with no model error, 266.5 uA as drawn and 37.5 uA quartered, 7.1 times less (``python3 -m pytest -q tests/test_quartered_stack.py``). Not built yet: the fault entry, which needs the search bench. Pending row ``fault:quartered_stack``.
+     - ``tests/test_quartered_stack.py`` runs the quartered cell at ss with no model error, 266.5 uA as drawn and 37.5 uA quartered, 7.1 times less (``python3 -m pytest -q tests/test_quartered_stack.py``). The fault entry ``weak_compare_stack`` patches the cell's schematic, which the layout follows, and fails ``search_delay`` (R2).
    * - R4
      - The energy budget left out several parts, and a recount gave 25 to 35 fJ per bit against 25.
      - Blocks a requirement
@@ -44,7 +44,7 @@ Findings
      - Nine or ten logic stages from CLK to MATCH gave 1.3 to 2.0 ns at ss against 1.2 ns.
      - Blocks a requirement
      - Key latched in the driver, MATCH straight through the window latch and wider compare devices, five stages plus the matchline.
-     - Not built yet: the search bench at ss printing each stage. Pending row ``tcam16x16:spec:search_delay``. The matchline stage alone takes 235 ps at ss in the compare width study.
+     - The search bench prints each stage. On the schematic at ss the path is 952 ps in six stages, with 203 ps on the matchline (``signoff run signoff/tcam16x16.toml``; the search path, section Results on the schematic). Not yet after extraction. Pending row ``tcam16x16:spec:search_delay``.
    * - R7
      - CI on two cores needed 164 to 340 CPU-minutes against 60 minutes.
      - Blocks a requirement
@@ -54,7 +54,7 @@ Findings
      - A CLK high phase shorter than the time to the strobe restarted precharge mid-search.
      - Loses margin
      - Precharge starts at the later of CLK falling and SAE, and write and read publish a minimum CLK-high time.
-     - Not built yet: the search and pattern benches at ss with CLK high at its minimum. Case 2 below completes the fix. Pending row ``finding:R8``.
+     - In part. The search bench ends with a one-bit miss and a full match with CLK high for 0.4 ns at the measured cycle, and gave no wrong MATCH at ss (row ``search_short_clock``, ``signoff run signoff/tcam16x16.toml``). Not built yet: the pattern bench, and write and read's published minimum. Pending row ``finding:R8``.
    * - R9
      - Removing one cut of a two-cut matchline via leaves the net joined, so LVS still passes.
      - Minor
@@ -64,7 +64,7 @@ Findings
 Second review
 -------------
 
-A second reading of the plan raised six cases worked by hand without simulation. Case 5 concerns the ternary cell, the one part that exists, so we answered it with a sweep of the compare width on the cell's schematic (Compare device width). The other five concern parts not built yet, and we decided them by reasoning from the architecture. Their rules are in Rules for the search path and periphery, which the table calls Rules. All six held for the plan.
+A second reading of the plan raised six cases worked by hand without simulation. Case 5 concerns the ternary cell, the one part that exists, so we answered it with a sweep of the compare width on the cell's schematic (Compare device width). The other five concerned parts not built then, and we decided them by reasoning from the architecture. The search path's design note (The search path) now holds the rules for the parts built since and for those still to come. All six held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -78,23 +78,23 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 1
      - A miss can pass the margin row while SAE closes the window before the miss has passed the sense stage and the latch.
      - Yes
-     - Not built yet. SAE goes through copies of the sense stage and the latch, and the margin bench checks the latched MATCH in every sample.
-     - Rules, sections Window latch, Replica and Margin bench. Pending row ``case:1``.
+     - In part. SAE comes from the replica matchline through copies of the sense stage and of the window latch's capture path, in ``control``. On the schematic the strobe comes 260 ps after word 8's latch has passed its miss at ss (the search path, Results on the schematic). Not built yet: the margin bench's check of the latched MATCH in every sample.
+     - The search path, sections Design and Parts not built yet. Pending row ``case:1``.
    * - 2
      - A short CLK high phase either stalls a search with the searchlines down or lets the next key onto them.
      - Yes
-     - Not built yet. A search-active signal holds the key latches and the searchlines until the later of CLK falling and SAE.
-     - Rules, sections Control and Searchline driver. Pending row ``case:2``.
+     - In part. Search-active holds the key latches closed and the searchlines on until the later of CLK falling and SAE. The search bench's last two searches, with CLK high for 0.4 ns and a key that changes just after CLK falls, gave no wrong MATCH at ss (row ``search_short_clock``, ``signoff run signoff/tcam16x16.toml``). Not built yet: the pattern bench at ss with CLK high at its minimum.
+     - The search path, sections A search and Special cases. Pending row ``case:2``.
    * - 3
      - An NMOS-precharged word that has matched for long starts higher than the replica, which the margin deck's common start hides.
      - Yes, the size is still to be measured
-     - Not built yet. The precharge's creep is measured, and the margin bench starts each line from its worst history.
-     - Rules, sections Matchline precharge, Replica and Margin bench. Pending row ``case:3``.
+     - In part. The creep was measured on one word, 413 mV at ss, and the PMOS precharge chosen instead starts every line at VDD (Matchline precharge and sense scheme). Not built yet: the margin bench's starting levels.
+     - Matchline precharge and sense scheme. Pending row ``case:3``.
    * - 4
      - A miss that never reaches MATCH is printed as the window's end, under 1.2 ns, so the stack fault passes.
      - Yes
-     - Not built yet. The bench prints its clock period instead, and match_errors becomes a row of our own with a maximum of 0.
-     - Rules, section Search bench. Pending row ``case:4``.
+     - On the schematic. The search bench prints its 5 ns period for a MATCH that has not fallen when it is read, and counts the bit in ``search.match_errors``, a row of our own with a maximum of 0. Under the compare-stack fault the bench prints 5 ns at every corner with 10 wrong results (``signoff run signoff/tcam16x16.toml``, check faults). The rows hold after extraction only once ``tcam16x16`` is laid out.
+     - The search path, section Search bench. Pending row ``case:4``.
    * - 5
      - The 1.68 um floor serves only the planted fault, and a narrower compare device meets the delay with less energy.
      - Yes
@@ -104,4 +104,31 @@ A second reading of the plan raised six cases worked by hand without simulation.
      - ADDR and the enables pass through while CLK is high, so a change after the edge can write a second word.
      - Yes
      - Not built yet. They are latched like the key, with the write data too, and the pattern bench changes inputs just after their hold time.
-     - Rules, sections Control, Decoder and write driver, and Pattern bench. Pending row ``case:6``.
+     - The search path, section Parts not built yet. Pending row ``case:6``.
+
+Review of the changed plan
+--------------------------
+
+A third reading, of the plan as changed for the second review, found three faults, all from the NMOS precharge's creep. We then measured the creep on one word and chose a PMOS precharge to VDD, which has none (Matchline precharge and sense scheme). The benches still start every line from its balanced level and keep the sequences that the findings asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Finding
+     - What it found
+     - Resolution
+     - Test or run that covers it
+   * - C1
+     - A word that has matched for long starts about 200 mV higher at ss, so its one-bit miss is slower than the width sweep's common start showed.
+     - The search bench times the one-bit miss from its balanced level, its DC operating point with the precharge on and the search off. Under the PMOS precharge that level is VDD.
+     - The search bench's delay search, 0.954 ns at ss on the schematic at 1.68 um (``signoff run signoff/tcam16x16.toml``). Not yet at the chosen width or after extraction. Pending row ``finding:C1``.
+   * - C2
+     - After a long run of writes the replica has crept, SAE comes late and the next search's precharge phase is cut short.
+     - The cycle proof adds an idle stretch, then a one-bit miss and a full match with CLK high at its minimum, and the match margin starts from the shortest precharge phase.
+     - The search bench's cycle proof: 1 us of non-search cycles, then the two short-clock searches at the measured cycle, with no wrong MATCH at tt, ss and ff on the schematic (rows ``search_match_errors`` and ``search_short_clock``). Not built yet: the margin bench's starting levels. Pending row ``finding:C2``.
+   * - C3
+     - At -40 C the creep runs longer and ends higher, so levels recorded only at ss and 100 C start the line too low.
+     - The balanced level is the DC operating point at every corner and crossing, and each sample starts from its own corner's levels.
+     - Not built yet: the margin bench at tt, ss, ff and the crossings. Pending row ``finding:C3``.
+

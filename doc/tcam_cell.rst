@@ -136,7 +136,9 @@ Quartered compare stack
 compare devices at a quarter of W (0.42 um) and twice L (0.30 um). ngspice
 gives a value with no model error, and the stack current falls from 266.5 uA
 to 37.5 uA, 7.1 times less. The ratio of W/L alone predicts 8 times. This is
-the groundwork for the compare-stack fault of the architecture's fault table,
-which comes with the search bench. The fault's patch edits the schematic only,
-since the layout follows it, and in a scratch sign-off run outside CI the cell
-drawn at the quartered size passed DRC and LVS.
+the groundwork for the compare-stack fault of the architecture's fault table.
+Its patch, ``tests/faults/weak_compare_stack.patch``, draws the X and SLB stack
+at a quarter of W and twice L. It edits the schematic only, since the layout
+follows it, and in a scratch sign-off run outside CI the cell drawn at the
+quartered size passed DRC and LVS. Sign-off plants it and shows that it fails
+``search_delay`` (The search path).

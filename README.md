@@ -29,12 +29,14 @@ Today both runs end with SIGNOFF OPEN. That means that every item that fails is 
 | path | contents |
 |---|---|
 | `hadal_tiles/` | the Python package: technology data, primitives and cell generators |
-| `xschem/` | schematics and symbols of the leaf cells |
-| `benches/` | ngspice decks |
+| `xschem/` | schematics and symbols of the leaf cells, and the array's schematic netlist with the script that types it out |
+| `benches/` | ngspice decks, the script that writes the search bench, and our design studies |
 | `budgets/` | per-net resistance and via rules |
 | `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
 | `tests/` | unit tests, with our own inputs in `cases/`, files from elsewhere in `fixtures/` and fault patches in `faults/` |
 | `views/` | committed views for integrators: LEF, Verilog and Liberty |
 | `doc/` | design notes |
+
+Two files are generated and committed beside their generators: `xschem/tcam16x16.spice` by `xschem/array_netlist.py`, and `benches/search.sp` by `benches/search_bench.py`. `make` writes both again into `build/`, and sign-off checks that the committed copies equal them.
 
 The design notes, which explain how the cells and the macro work and why, are in `doc/`.
