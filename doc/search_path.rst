@@ -335,6 +335,51 @@ times the NMOS's matchline energy (Matchline precharge and sense scheme). The
 next issue chooses the compare width and the energy levers on these figures,
 and ``search_energy/schematic`` stays open until then.
 
+Crossings
+---------
+
+We ran the search bench once outside CI at the two crossings the ranges allow,
+with ``signoff sim signoff/tcam16x16.toml search --schematic --corner ss --at
+temp=-40`` and ``... --corner ff --at temp=100 --at vdd=1.62``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay (ns)
+     - Cycle (ns)
+     - Strobe (ps)
+     - Capture slack (ps)
+     - Match margin (mV)
+     - Miss margin (mV)
+     - Wrong MATCH
+     - Energy (fJ per bit)
+   * - ss, 1.62 V, -40 C
+     - 0.968
+     - 3.90
+     - 1119
+     - 271
+     - 865
+     - 729
+     - 0
+     - 29.7
+   * - ff, 1.62 V, 100 C
+     - 0.626
+     - 2.63
+     - 742
+     - 183
+     - 772
+     - 625
+     - 0
+     - 32.1
+
+Nothing broke at either crossing. The slow, cold crossing has the longest
+cycle we measured, 3.90 ns against 3.57 ns at ss, within 0.1 ns of the
+specification's 4 ns on the schematic. Its sense stage takes 180 ps there
+against 128 ps at ss, and its sense trip falls to 794 mV. That trip is the mean
+of the ramp's two crossings, which ``tests/test_sense_trip.py`` holds to the DC
+trip only at tt, ss and ff.
+
 Sizing
 ------
 
