@@ -31,17 +31,17 @@ FAR_COLUMN = 0       # the real column farthest from the sense stages
 ONE_BIT_MISSES = (MISS_WORD, NEVER_FAR_WORD)
 ENERGY_KEYS = 8
 
-# Times in ns. The measuring search runs in a period of PERIOD, well above the
-# 1.2 ns delay limit and the 4 ns cycle limit, so that a MATCH that never falls
-# or a cycle that fails its proof, each printed as this period, fails its row.
-# The table is written word by word through the bitlines, one word in each
-# WRITE_SLOT, with its wordline high for WRITE_PULSE, and the first search
-# edge comes SETTLE after the last write.
+# Times are in ns. The table is written word by word through the bitlines, one
+# word in each WRITE_SLOT with its wordline high for WRITE_PULSE, and the first
+# search edge comes SETTLE after the last write.
 WRITE_START = 0.2
 WRITE_SLOT = 0.6
 WRITE_PULSE = 0.4
 SETTLE = 0.8
 FIRST_EDGE = round(WRITE_START + WORDS * WRITE_SLOT + SETTLE, 6)
+# The measuring search runs in a period of PERIOD, well above the 1.2 ns delay
+# limit and the 4 ns cycle limit, so that a MATCH that never falls or a cycle
+# that fails its proof, each printed as this period, fails its row.
 PERIOD = 5.0
 EDGE = 0.05
 # Inputs change this long after each rising edge, as from flip-flops on the same clock.

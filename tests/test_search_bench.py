@@ -229,3 +229,34 @@ def test_deck_title_names_its_generator(table):
 
 def test_committed_deck_is_the_generated_one(table):
     assert (ROOT / "benches" / "search.sp").read_text() == search_bench.search_deck(table)
+
+
+# The writes that load the table
+
+def level_at(source, time_ns):
+    """The level of a PWL source line at a time, as 0 or 1, for levels written 0 and {vdd}."""
+    body = source.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ").split()
+    points = [(float(body[index].rstrip("n")), body[index + 1]) for index in range(0, len(body), 2)]
+    level = points[0][1]
+    for at, value in points:
+        if at <= time_ns:
+            level = value
+    return 1 if level == "{vdd}" else 0
+
+
+@pytest.mark.parametrize("word", [search_bench.MISS_WORD, search_bench.DONT_CARE_WORD, search_bench.NEVER_WORD])
+def test_each_word_is_written_with_its_stored_value(table, word):
+    sources = {line.split()[0]: line for line in search_bench.write_sources(table).replace("\n+", " +").split("\n")}
+    middle = search_bench.WRITE_START + word * search_bench.WRITE_SLOT + 0.1 + search_bench.WRITE_PULSE / 2
+    assert level_at(sources[f"vwl{word}"], middle) == 1
+    assert all(level_at(sources[f"vwl{other}"], middle) == 0 for other in range(search_bench.WORDS) if other != word)
+    for bit, stored in enumerate(table.words[word]):
+        x, y = search_bench.STORED[stored]
+        levels = [level_at(sources[f"v{name}{bit}"].replace(" +", "\n+"), middle) for name in search_bench.BITLINES]
+        assert levels == [x, 1 - x, y, 1 - y], (word, bit)
+
+
+def test_bitlines_end_at_vdd(table):
+    after = search_bench.FIRST_EDGE
+    for line in search_bench.write_sources(table).replace("\n+", " ").split("\n"):
+        assert level_at(line, after) == (0 if line.startswith("vwl") else 1), line.split()[0]
