@@ -291,7 +291,7 @@ xdut clk se
 
 * A copy of the sense stage on a supply of its own. Its input falls to 0 and
 * rises again through the delay search's run, and the mean of its two crossings
-* is its sense trip: each crossing alone lags the DC trip by up to 100 mV.
+* is its sense trip: each crossing alone lags the DC trip by about 100 mV at ss.
 vtrip_supply trip_supply 0 {{vdd}}
 vtrip_line trip_line 0 pwl(0 {{vdd}} {turn:g}n 0 {ramp:g}n {{vdd}})
 xtrip trip_line trip_supply trip_supply 0 trip_match trip_supply trip_supply 0 ml_sense
