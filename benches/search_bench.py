@@ -43,6 +43,8 @@ FIRST_EDGE = round(WRITE_START + WORDS * WRITE_SLOT + SETTLE, 6)
 # limit and the 4 ns cycle limit, so that a MATCH that never falls or a cycle
 # that fails its proof, each printed as this period, fails its row.
 PERIOD = 5.0
+DELAY_EDGE = FIRST_EDGE + PERIOD
+DELAY_SEARCH = 1
 EDGE = 0.05
 # Inputs change this long after each rising edge, as from flip-flops on the same clock.
 HOLD = 0.25
@@ -78,15 +80,17 @@ class Table:
             if len(word) != BITS or set(word) - set("01xn"):
                 raise ValueError(f"stored word {word!r} is not {BITS} cells of 0, 1, x and n")
 
-    def matches(self, word, key):
+    def matches(self, word, key, mask=0):
         for bit, stored in enumerate(self.words[word]):
+            if (mask >> bit) & 1:
+                continue
             searched = "1" if (key >> bit) & 1 else "0"
             if stored == "n" or (stored in "01" and stored != searched):
                 return False
         return True
 
-    def expected(self, key):
-        return [self.matches(word, key) for word in range(WORDS)]
+    def expected(self, key, mask=0):
+        return [self.matches(word, key, mask) for word in range(WORDS)]
 
 
 def bits_of(value):
@@ -180,18 +184,22 @@ class Time:
 
 @dataclass(frozen=True)
 class Cycle:
-    """One clock cycle: its rising edge, its high time, its key or None where SE is low, and a
-    key that replaces it just after CLK falls, or None."""
+    """One clock cycle: its rising edge, its high time, its key or None where SE is low, a key
+    that replaces it just after CLK falls or None, and its mask."""
     edge: Time
     high: Time
     key: int = None
     late_key: int = None
+    mask: int = 0
 
 
 def measuring_cycles(table):
-    """The delay search, from every line's balanced start, then an idle edge that ends its period."""
-    return [Cycle(Time(FIRST_EDGE), Time(PERIOD / 2), table.keys[0]),
-            Cycle(Time(FIRST_EDGE + PERIOD), Time(PERIOD / 2))]
+    """A search with the far column masked, in which both one-bit-miss words match, then the delay
+    search, in which they miss from every line's balanced start, then an idle edge that ends its
+    period. Each timed MATCH therefore falls from a latched 1."""
+    return [Cycle(Time(FIRST_EDGE), Time(PERIOD / 2), table.keys[0], mask=1 << FAR_COLUMN),
+            Cycle(Time(DELAY_EDGE), Time(PERIOD / 2), table.keys[0]),
+            Cycle(Time(DELAY_EDGE + PERIOD), Time(PERIOD / 2))]
 
 
 def proof_cycles(table):
@@ -236,9 +244,9 @@ def input_points(changes):
 
 
 def input_changes(cycles):
-    """SE and each key bit as (time, value) changes. Each cycle's inputs are set just after the
-    edge before it, and a late key just after its own CLK falls."""
-    se, keys = [], [[] for _ in range(BITS)]
+    """SE, each key bit and each mask bit as (time, value) changes. Each cycle's inputs are set
+    just after the edge before it, and a late key just after its own CLK falls."""
+    se, keys, masks = [], [[] for _ in range(BITS)], [[] for _ in range(BITS)]
     for number, cycle in enumerate(cycles):
         when = Time(0) if number == 0 else cycles[number - 1].edge + HOLD
         se.append((when, int(cycle.key is not None)))
@@ -248,21 +256,26 @@ def input_changes(cycles):
         for time, key in changes:
             for bit in range(BITS):
                 keys[bit].append((time, (key >> bit) & 1))
-    return se, keys
+        if cycle.key is not None:
+            for bit in range(BITS):
+                masks[bit].append((when, (cycle.mask >> bit) & 1))
+    return se, keys, masks
 
 
 def sources(cycles, suffix):
-    """CLK, SE and key sources of one sequence of cycles, on nodes named with the suffix."""
-    se, keys = input_changes(cycles)
+    """CLK, SE, key and mask sources of one sequence of cycles, on nodes named with the suffix."""
+    se, keys, masks = input_changes(cycles)
     lines = [f"vclk{suffix} clk{suffix} 0 {pwl(clock_points(cycles))}",
              f"vse{suffix} se{suffix} 0 {pwl(input_points(se))}"]
     lines += [f"vkey{bit}{suffix} key{bit}{suffix} 0 {pwl(input_points(keys[bit]))}" for bit in range(BITS)]
+    lines += [f"vkmask{bit}{suffix} kmask{bit}{suffix} 0 {pwl(input_points(masks[bit]))}" for bit in range(BITS)]
     return "\n".join(lines)
 
 
 def chosen_inputs():
-    """CLK, SE and the keys, each following its measuring or its proof source as the parameter proof says."""
-    names = ["clk", "se"] + [f"key{bit}" for bit in range(BITS)]
+    """CLK, SE, the keys and the masks, each following its measuring or its proof source as the
+    parameter proof says."""
+    names = ["clk", "se"] + [f"key{bit}" for bit in range(BITS)] + [f"kmask{bit}" for bit in range(BITS)]
     return "\n".join(f"b{name} {name} 0 v = (1 - proof) * v({name}_measure) + proof * v({name}_proof)"
                      for name in names)
 
@@ -279,9 +292,6 @@ vsupply_ml supply_ml 0 {{vdd}}
 vsupply_sl supply_sl 0 {{vdd}}
 vsupply_sense supply_sense 0 {{vdd}}
 ehalf half 0 supply 0 0.5
-
-* No column masked
-vkmask kmask 0 0
 
 * The macro, with every output loaded with 10 fF
 xdut clk se
@@ -300,11 +310,12 @@ ctrip trip_match 0 10f
 
 
 def macro(title):
-    nets = ([f"key{bit}" for bit in range(BITS)] + ["kmask"] * BITS + [f"match{word}" for word in range(WORDS)]
+    nets = ([f"key{bit}" for bit in range(BITS)] + [f"kmask{bit}" for bit in range(BITS)]
+            + [f"match{word}" for word in range(WORDS)]
             + [f"wl{word}" for word in range(WORDS)]
             + [f"{name}{bit}" for name in BITLINES for bit in range(BITS)])
     return HEADER.format(title=title, period=PERIOD, nets="+ " + folded(nets),
-                         turn=(FIRST_EDGE + PERIOD) / 2, ramp=FIRST_EDGE + PERIOD,
+                         turn=(DELAY_EDGE + PERIOD) / 2, ramp=DELAY_EDGE + PERIOD,
                          loads="\n".join(f"cmatch{word} match{word} 0 10f" for word in range(WORDS)))
 
 
@@ -342,7 +353,7 @@ def read_checks(label, cycles, table, count, only=None):
     for number, cycle in enumerate(cycles[:-1]):
         if cycle.key is None or (only is not None and number not in only):
             continue
-        expected = table.expected(cycle.key)
+        expected = table.expected(cycle.key, cycle.mask)
         lines.append(f"let read_time = {(cycles[number + 1].edge + Time(-READ_BEFORE)).control()}")
         for word in range(WORDS):
             name = f"{label}_{number}_{word}"
@@ -354,7 +365,8 @@ def read_checks(label, cycles, table, count, only=None):
 
 def delay_lines(cycles):
     """The delay of each one-bit-miss word, or the period where its MATCH never falls, and the stages."""
-    start, stop = cycles[0].edge.control(), (cycles[1].edge + Time(-READ_BEFORE)).control()
+    search, following = cycles[DELAY_SEARCH], cycles[DELAY_SEARCH + 1]
+    start, stop = search.edge.control(), (following.edge + Time(-READ_BEFORE)).control()
     lines = [f"meas tran edge when v(clk) = v(half) rise = 1 from = {start}"]
     for word in ONE_BIT_MISSES:
         lines += [
@@ -393,7 +405,7 @@ def delay_lines(cycles):
 
 def strobe_lines(cycles):
     """The strobe, the capture slack of the first one-bit miss, and the nominal margins at the strobe."""
-    start = cycles[0].edge.control()
+    start = cycles[DELAY_SEARCH].edge.control()
     lines = [f"meas tran strobe when v(xdut.sae) = v(half) rise = 1 from = {start}",
              "let strobe_ps = 1e12 * (strobe - edge)",
              "print strobe_ps",
@@ -419,7 +431,7 @@ def cycle_lines(cycles):
 
     A period must hold a search whose high phase ends before the strobe, which releases just
     after the strobe instead, and one with CLK high for half the period."""
-    start = cycles[0].edge.control()
+    start = cycles[DELAY_SEARCH].edge.control()
     lines = [f"meas tran clock_fall when v(clk) = v(half) fall = 1 from = {start}",
              f"meas tran release when v(xdut.slen) = v(half) fall = 1 from = {start}",
              "meas tran strobe_low when v(xdut.sae) = v(half) fall = 1 from = $&release",
@@ -437,6 +449,39 @@ def cycle_lines(cycles):
               "let restore_ps = 1e12 * restore",
               "print evaluate_ps release_ps restore_ps"]
     return lines
+
+
+def balanced_start_lines():
+    """The first one-bit miss's matchline and the replica's at the delay search's edge, where the
+    precharge has held them since the table was written: their balanced levels."""
+    return [f"meas tran start_word_balanced find v(xdut.ml{MISS_WORD}) at = $&edge",
+            "meas tran start_replica_balanced find v(xdut.rml) at = $&edge",
+            "print start_word_balanced start_replica_balanced"]
+
+
+def after_miss(cycles, table):
+    """Indices of the proof word's full-match searches that follow a search it missed."""
+    match = table.keys[0]
+    return [number for number in range(1, len(cycles))
+            if cycles[number].key == match and cycles[number - 1].key is not None
+            and not table.matches(PROOF_WORD, cycles[number - 1].key)]
+
+
+def minimum_start_lines(cycles, table):
+    """The proof word's matchline and the replica's at the edge of each full match that follows a
+    search the word missed, the lowest of each. One of these searches has the shortest precharge
+    phase that the proof's clock allows."""
+    lines = []
+    for name, node in (("word", f"xdut.ml{PROOF_WORD}"), ("replica", "xdut.rml")):
+        found = []
+        for number in after_miss(cycles, table):
+            lines += [f"let start_time = {cycles[number].edge.control()}",
+                      f"meas tran start_{name}_{number} find v({node}) at = $&start_time"]
+            found.append(f"start_{name}_{number}")
+        lines.append(f"let start_{name}_minimum = {found[0]}")
+        for other in found[1:]:
+            lines.append(smaller(f"start_{name}_minimum", f"start_{name}_minimum", other))
+    return lines + ["print start_word_minimum start_replica_minimum"]
 
 
 def energy_lines(cycles):
@@ -470,6 +515,7 @@ def search_deck(table):
         "set trip = \"$&trip\"",
         *delay_lines(measuring),
         *strobe_lines(measuring),
+        *balanced_start_lines(),
         *cycle_lines(measuring),
         "let wrong_measuring = 0",
         *read_checks("measured", measuring, table, "wrong_measuring"),
@@ -486,6 +532,7 @@ def search_deck(table):
         "let cycle_ns = $measured_cycle",
         *levels(),
         *energy_lines(proof),
+        *minimum_start_lines(proof, table),
         "let wrong_proof = 0",
         *read_checks("proof", proof, table, "wrong_proof"),
         "let short_clock_errors = 0",

@@ -12,7 +12,7 @@ specification.loader.exec_module(search_bench)
 
 VDD = 1.8
 # The measuring clock rises through VDD / 2 halfway along its first edge.
-EDGE_NS = search_bench.FIRST_EDGE + search_bench.EDGE / 2
+EDGE_NS = search_bench.DELAY_EDGE + search_bench.EDGE / 2
 MISS, NEVER_FAR = search_bench.ONE_BIT_MISSES
 
 
@@ -97,8 +97,8 @@ def test_same_seed_gives_the_same_table(table):
 
 # The deck's control lines, run on synthetic waveforms
 
-# Times below are written as if the first search edge were at 1 ns and moved with it.
-OFFSET = search_bench.FIRST_EDGE - 1.0
+# Times below are written as if the delay search's edge were at 1 ns and moved with it.
+OFFSET = search_bench.DELAY_EDGE - 1.0
 
 
 def constant(level):
@@ -215,7 +215,8 @@ def test_read_checks_count_levels_past_the_fractions(tmp_path, table, high, low,
     levels = {word: VDD if expected[word] else 0.0 for word in range(search_bench.WORDS)}
     levels.update({matching: high, missing: low})
     lines = ["let wrong = 0",
-             *search_bench.read_checks("measured", search_bench.measuring_cycles(table), table, "wrong")]
+             *search_bench.read_checks("measured", search_bench.measuring_cycles(table), table, "wrong",
+                                       only=[search_bench.DELAY_SEARCH])]
     values = run(tmp_path, {word: constant(level) for word, level in levels.items()}, lines, ["wrong"])
     assert values["wrong"] == wrong
 
@@ -260,3 +261,67 @@ def test_bitlines_end_at_vdd(table):
     after = search_bench.FIRST_EDGE
     for line in search_bench.write_sources(table).replace("\n+", " ").split("\n"):
         assert level_at(line, after) == (0 if line.startswith("vwl") else 1), line.split()[0]
+
+
+# Starting levels
+
+def test_full_matches_after_a_miss_are_found(table):
+    proof = search_bench.proof_cycles(table)
+    found = search_bench.after_miss(proof, table)
+    assert found, "the proof has no full match after a miss"
+    for number in found:
+        assert proof[number].key == table.keys[0]
+        assert not table.matches(search_bench.PROOF_WORD, proof[number - 1].key)
+    previous_matches = [number for number in range(1, len(proof)) if proof[number].key == table.keys[0]
+                        and proof[number - 1].key is not None
+                        and table.matches(search_bench.PROOF_WORD, proof[number - 1].key)]
+    assert not set(previous_matches) & set(found)
+
+
+def step_levels(times_ns, levels, rest=VDD):
+    """A source at rest that sits at each level for 1 ns around each time."""
+    points = [(0.0, rest)]
+    for time, level in sorted(zip(times_ns, levels)):
+        points += [(time - 0.5, rest), (time - 0.49, level), (time + 0.49, level), (time + 0.5, rest)]
+    return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in points) + ")"
+
+
+@pytest.mark.parametrize("order", [(1.70, 1.75, 1.78), (1.78, 1.75, 1.70), (1.75, 1.70, 1.78)])
+def test_minimum_start_is_the_lowest_in_any_order(tmp_path, table, order):
+    proof = search_bench.proof_cycles(table)
+    found = search_bench.after_miss(proof, table)
+    assert len(found) == 3
+    cycle_ns = 3.0
+    times = [proof[number].edge.ns + proof[number].edge.cycles * cycle_ns for number in found]
+    deck = "\n".join([
+        "synthetic starting levels",
+        "xdut fake_macro",
+        ".subckt fake_macro",
+        f"vml ml{search_bench.PROOF_WORD} 0 {step_levels(times, order)}",
+        f"vrml rml 0 {step_levels(times, reversed(order))}",
+        ".ends",
+        ".control",
+        f"tran 0.1n {max(times) + 2:g}n",
+        f"let cycle_ns = {cycle_ns:g}",
+        *search_bench.minimum_start_lines(proof, table),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    values = spice.measure(deck, tmp_path, ["start_word_minimum", "start_replica_minimum"])
+    assert values["start_word_minimum"] == pytest.approx(min(order), abs=1e-3)
+    assert values["start_replica_minimum"] == pytest.approx(min(order), abs=1e-3)
+
+
+def test_timed_words_match_before_the_delay_search_and_miss_in_it(table):
+    priming, delay = search_bench.measuring_cycles(table)[:search_bench.DELAY_SEARCH + 1][-2:]
+    for word in search_bench.ONE_BIT_MISSES:
+        assert table.matches(word, priming.key, priming.mask)
+        assert not table.matches(word, delay.key, delay.mask)
+
+
+def test_masked_column_matches_any_stored_cell():
+    words = ("n" + "0" * 15,) + ("x" * 16,) * 15
+    table = search_bench.Table(words, ())
+    assert not table.matches(0, 0)
+    assert table.matches(0, 0, mask=1)
+    assert not table.matches(0, 0, mask=2)
