@@ -10,10 +10,10 @@ specification.loader.exec_module(compare_width)
 
 NETLIST = """.subckt tcam_cell ML SL SLB WL BLX BLXB BLY BLYB VDD VSS
 XMXA BLX WL X VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMCX ML X NX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
-XMCSLB NX SLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
-XMCY ML Y NY VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
-XMCSL NY SL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
+XMCX ML X NX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
+XMCSLB NX SLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
+XMCY ML Y NY VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
+XMCSL NY SL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 .ends
 """
 
@@ -32,7 +32,7 @@ def test_sized_fails_when_a_compare_device_is_missing():
 
 def test_sized_fails_on_a_device_already_resized():
     with pytest.raises(RuntimeError, match="only"):
-        compare_width.sized(NETLIST.replace("L=0.15 W=1.68 nf=1\nXMCY", "L=0.15 W=1.2 nf=1\nXMCY"), 0.6, 0.15, "cell")
+        compare_width.sized(NETLIST.replace("L=0.15 W=0.84 nf=1\nXMCY", "L=0.15 W=1.2 nf=1\nXMCY"), 0.6, 0.15, "cell")
 
 
 def test_sized_fails_without_the_cell_subcircuit():

@@ -42,5 +42,6 @@ def test_weak_stack_is_one_eighth_of_the_drawn_ratio(tmp_path):
     for device in ("MCX", "MCSLB"):
         ratio = (weak[device].width / weak[device].length) / (drawn[device].width / drawn[device].length)
         assert ratio == pytest.approx(1 / 8), device
+        assert weak[device].width == pytest.approx(0.42), f"{device} is not at the smallest modelled width"
     for device in set(drawn) - {"MCX", "MCSLB"}:
         assert weak[device] == drawn[device], device

@@ -34,18 +34,19 @@ def compare_width(layout, cell):
 
 def test_schematic_sizes_are_read(netlist):
     sizes = read_sizes(netlist)
-    assert sizes["MCX"].width == pytest.approx(1.68)
+    assert sizes["MCX"].width == pytest.approx(0.84)
     assert sizes["MXN"].width == pytest.approx(0.64)
     assert sizes["MXP"].length == pytest.approx(0.15)
 
 
-def test_layout_follows_schematic_compare_width(netlist):
-    layout = new_layout()
-    assert compare_width(layout, tcam_cell(layout, read_sizes(netlist))) == pytest.approx(1.68)
-    for device in ("XMCX", "XMCSLB", "XMCY", "XMCSL"):
-        edit(netlist, device, "W", "0.84")
+@pytest.mark.parametrize("width", [0.6, 1.68])
+def test_layout_follows_schematic_compare_width(netlist, width):
     layout = new_layout()
     assert compare_width(layout, tcam_cell(layout, read_sizes(netlist))) == pytest.approx(0.84)
+    for device in ("XMCX", "XMCSLB", "XMCY", "XMCSL"):
+        edit(netlist, device, "W", f"{width:g}")
+    layout = new_layout()
+    assert compare_width(layout, tcam_cell(layout, read_sizes(netlist))) == pytest.approx(width)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -807,7 +807,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2380 240 0 0 {name=MPP1
-W=6
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -815,7 +815,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2620 240 0 0 {name=MPP2
-W=6
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -823,7 +823,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2380 400 0 0 {name=MPN1
-W=6
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -831,7 +831,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2380 500 0 0 {name=MPN2
-W=6
+W=3.5
 L=0.15
 nf=1
 mult=1

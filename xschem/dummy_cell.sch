@@ -242,7 +242,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -300 0 0 {name=MCX
-W=1.68
+W=0.84
+ad="'W * 0.14'"
+pd="'W + 0.28'"
 L=0.15
 nf=1
 mult=1
@@ -250,7 +252,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -180 0 0 {name=MCSLB
-W=1.68
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -258,7 +260,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -300 0 0 {name=MCY
-W=1.68
+W=0.84
+ad="'W * 0.14'"
+pd="'W + 0.28'"
 L=0.15
 nf=1
 mult=1
@@ -266,7 +270,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -180 0 0 {name=MCSL
-W=1.68
+W=0.84
 L=0.15
 nf=1
 mult=1

@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1100 -420 0 0 {name=l36 sig_type=std_logic lab=WIN}
 C {devices/lab_pin.sym} 1100 -260 0 0 {name=l37 sig_type=std_logic lab=WIN_N}
 C {devices/lab_pin.sym} 1100 -160 0 0 {name=l38 sig_type=std_logic lab=MATCH}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPRE
-W=5
+W=3
 L=0.15
 nf=1
 mult=1

@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 480 -400 2 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 -230 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPRE
-W=6.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -44,7 +44,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 380 -400 0 0 {name=MLT
-W=1.68
+W=0.84
+ad="'W * 0.14'"
+pd="'W + 0.28'"
 L=0.15
 nf=1
 mult=18
@@ -52,7 +54,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 380 -280 0 0 {name=MLB
-W=1.68
+W=0.84
 L=0.15
 nf=1
 mult=18

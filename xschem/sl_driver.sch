@@ -525,7 +525,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MSOP
-W=6
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -533,7 +533,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -240 0 0 {name=MSON
-W=3
+W=1.75
 L=0.15
 nf=1
 mult=1
@@ -573,7 +573,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2100 240 0 0 {name=MSBOP
-W=6
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -581,7 +581,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MSBON
-W=3
+W=1.75
 L=0.15
 nf=1
 mult=1

@@ -21,10 +21,15 @@ DEVICES = ["MXA", "MXBA", "MXN", "MXBN", "MXP", "MXBP",
 # Edge margin that gives 0.27 um of diffusion spacing to the neighbouring cell
 EDGE = snap(RULE.diff_space / 2)
 
-# Matchline on met3 with a VSS shield each side, set by the matchline capacitance budget
+# Matchline on met3 with a VSS shield each side. The shields stand as far off as
+# the cell's height allows, up to SHIELD_SPACE: moving both from 0.9 to 1.5 um
+# took 0.24 fF per cell off the extracted matchline at a compare width of
+# 1.68 um. Their via plates keep half of met3's spacing from the cell's top and
+# bottom edges, so that mirrored rows stay clear.
 MATCHLINE_WIDTH = 0.3
 SHIELD_WIDTH = 0.3
-SHIELD_SPACE = 0.9
+SHIELD_SPACE = 1.5
+SHIELD_SPACE_LEAST = 0.9
 
 RAIL_HEIGHT = 0.48
 
@@ -225,19 +230,23 @@ def well_tap(layout, half, y):
 
 
 def compare(layout, sizes):
-    """The compare strip: ML, X, NX, SLB, VSS, SL, NY, Y, ML from left to right."""
+    """The compare strip: VSS, SLB, NX, X, ML, Y, NY, SL, VSS from left to right.
+
+    The two stacks share one matchline drain column between their storage devices, which
+    halves the matchline's drain junction in each cell.
+    """
     cell = layout.create_cell("tcam_cell_compare")
     devices = _strip(cell, layout, [
-        ("x", "nfet", sizes["MCX"], "bottom", 0.0),
         ("slb", "nfet", sizes["MCSLB"], "top", 0.0),
-        ("sl", "nfet", sizes["MCSL"], "top", SECOND_LEVEL),
-        ("y", "nfet", sizes["MCY"], "bottom", 0.0),
+        ("x", "nfet", sizes["MCX"], "bottom", 0.0),
+        ("y", "nfet", sizes["MCY"], "bottom", SECOND_LEVEL),
+        ("sl", "nfet", sizes["MCSL"], "top", 0.0),
     ], prefix="tcam_cell_compare_")
     columns = [devices[0]["sd0"], devices[0]["sd1"], devices[1]["sd1"], devices[2]["sd1"], devices[3]["sd1"]]
 
     # Search gates out to met2 over the inner columns
     search_ports = {}
-    for key, device, column in (("slb", devices[1], columns[1]), ("sl", devices[2], columns[3])):
+    for key, device, column in (("slb", devices[0], columns[1]), ("sl", devices[3], columns[3])):
         head = device["gate_top"].box
         left, right = min(head.left, column.box.left - RULE.li_enclose_licon_end), max(
             head.right, column.box.right + RULE.li_enclose_licon_end)
@@ -245,16 +254,25 @@ def compare(layout, sizes):
         via = place(cell, via_array(layout, "li1", "met2", grow="x", name=f"tcam_cell_compare_{key}_via"),
                     column.center.x, head.center().y)
         search_ports[key] = via["met2"]
-    heads = [devices[1]["gate_top"].box, devices[2]["gate_top"].box]
+
+    # One npc over the staggered storage gate contacts
+    heads = [devices[1]["gate_bottom"].box, devices[2]["gate_bottom"].box]
     margin = RULE.npc_enclose_poly_licon
-    box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, heads[0].bottom - margin,
-        heads[1].right - RULE.li_enclose_licon_end + margin, heads[1].top + margin)
+    box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, heads[1].bottom - margin,
+        heads[1].right - RULE.li_enclose_licon_end + margin, heads[0].top + margin)
 
     _trim_diffusion(cell, [devices])
-    ports = {"ml_left": columns[0], "ml_right": columns[4], "ground": columns[2],
-             "x": devices[0]["gate_bottom"], "y": devices[3]["gate_bottom"],
-             "diff": Port("diff", devices[0]["diff"].box + devices[3]["diff"].box),
-             "top": Port("li1", heads[1])}
+
+    # One n implant over the whole strip, so that stacks of unequal width leave no notch
+    area = devices[0]["diff"].box
+    for device in devices[1:]:
+        area = area + device["diff"].box
+    margin = RULE.implant_enclose_diff
+    box(cell, "nsdm", area.left - margin, area.bottom - margin, area.right + margin, area.top + margin)
+
+    ports = {"ml": columns[2], "ground_left": columns[0], "ground_right": columns[4],
+             "x": devices[1]["gate_bottom"], "y": devices[2]["gate_bottom"],
+             "diff": Port("diff", devices[0]["diff"].box + devices[3]["diff"].box)}
     ports.update({f"{key}_met2": port for key, port in search_ports.items()})
     return Drawn(cell, ports)
 
@@ -297,10 +315,17 @@ def tcam_cell(layout, sizes):
         box(cell, "nsdm", gap_left, middle["diff"].box.bottom - RULE.implant_enclose_diff, gap_right,
             middle["diff"].box.top + RULE.implant_enclose_diff)
 
-    # Storage nodes to the compare gates
+    # Storage nodes to the compare gates. Y's contact sits one level below X's, so its
+    # track turns down at the gate.
     for half, gate in ((left, middle["x"]), (right, middle["y"])):
         track = half["node_track"].box
-        box(cell, "li1", min(track.left, gate.box.left), track.bottom, max(track.right, gate.box.right), track.top)
+        head = gate.box
+        if head.top < track.bottom:
+            center, side = head.center().x, RULE.li_width / 2
+            box(cell, "li1", min(track.left, center - side), track.bottom, max(track.right, center + side), track.top)
+            box(cell, "li1", center - side, head.bottom, center + side, track.top)
+        else:
+            box(cell, "li1", min(track.left, head.left), track.bottom, max(track.right, head.right), track.top)
 
     # Rails and word line
     box(cell, "met1", 0, 0, width, rail_top)
@@ -312,7 +337,7 @@ def tcam_cell(layout, sizes):
         for key in ("word", "word_b"):
             place(cell, word_via, half[key].center.x, word_y)
 
-    # Substrate tap under the VSS rail, and the compare ground down to it
+    # Substrate tap under the VSS rail
     ground_tap = place(cell, tap(layout, "ptap", length=width - 2 * EDGE, name="tcam_cell_ptap"),
                        EDGE, RULE.implant_enclose_diff)
     implant = ground_tap["implant"].box
@@ -323,28 +348,32 @@ def tcam_cell(layout, sizes):
     for index in range(count):
         x = tap_li.left + 0.2 + index * (tap_li.width() - 0.4) / max(count - 1, 1)
         place(cell, tap_via, x, tap_li.center().y)
-    ground = middle["ground"].box
-    box(cell, "li1", ground.left, tap_li.bottom, ground.right, ground.bottom + 0.01)
 
-    # Matchline: both drain columns on met1, one stack up to met3 over the ground column
+    # Compare ground columns down to the VSS rail on met2, over the storage node tracks
     match_y = snap(n_bottom + strip["diff"].box.height() / 2)
-    match_contact = via_array(layout, "li1", "met1", name="tcam_cell_match_contact")
-    for key in ("ml_left", "ml_right"):
-        place(cell, match_contact, middle[key].center.x, match_y)
-    box(cell, "met1", middle["ml_left"].center.x - 0.16, match_y - 0.16, middle["ml_right"].center.x + 0.16,
-        match_y + 0.16)
-    place(cell, via_array(layout, "met1", "met3", name="tcam_cell_match_stack"), middle["ground"].center.x, match_y)
+    column_via = via_array(layout, "li1", "met2", name="tcam_cell_compare_ground_via")
+    rail_via = via_array(layout, "met1", "met2", name="tcam_cell_compare_rail_via")
+    for key in ("ground_left", "ground_right"):
+        x = middle[key].center.x
+        top = place(cell, column_via, x, match_y)["met2"].box
+        bottom = place(cell, rail_via, x, rail_top / 2)["met2"].box
+        box(cell, "met2", top.left, bottom.bottom, top.right, top.top)
+
+    # Matchline: one stack from the shared drain column straight up to met3
+    place(cell, via_array(layout, "li1", "met3", name="tcam_cell_match_stack"), middle["ml"].center.x, match_y)
     box(cell, "met3", 0, match_y - MATCHLINE_WIDTH / 2, width, match_y + MATCHLINE_WIDTH / 2)
 
     # Shields, tied to VSS through the ground straps of both halves
-    offset = MATCHLINE_WIDTH / 2 + SHIELD_SPACE + SHIELD_WIDTH / 2
+    shield_via = via_array(layout, "met2", "met3", name="tcam_cell_shield_via")
+    plate = shield_via["met3"].box.height() / 2
+    room = min(match_y, height - match_y) - plate - RULE.met3_space / 2
+    offset = snap(min(MATCHLINE_WIDTH / 2 + SHIELD_SPACE + SHIELD_WIDTH / 2, math.floor(room / 0.005) * 0.005))
+    if offset < MATCHLINE_WIDTH / 2 + SHIELD_SPACE_LEAST + SHIELD_WIDTH / 2:
+        raise LayoutError(f"matchline shields fit only {offset:.3f} um from the matchline's centre")
     shields = [snap(match_y - offset), snap(match_y + offset)]
-    if shields[0] - SHIELD_WIDTH / 2 < 0 or shields[1] + SHIELD_WIDTH / 2 > height:
-        raise LayoutError("matchline shields do not fit inside the cell")
     for y in shields:
         box(cell, "met3", 0, y - SHIELD_WIDTH / 2, width, y + SHIELD_WIDTH / 2)
     ground_via = via_array(layout, "met1", "met2", name="tcam_cell_ground_via")
-    shield_via = via_array(layout, "met2", "met3", name="tcam_cell_shield_via")
     for half in (left, right):
         x = half["ground"].center.x
         box(cell, "met2", x - GROUND_STRAP / 2, rail_top / 2, x + GROUND_STRAP / 2, shields[1])

@@ -11,13 +11,17 @@ NETLIST = ROOT / "build" / "netlist" / "tcam_cell.spice"
 COMPARE_DEVICES = ("XMCX", "XMCSLB", "XMCY", "XMCSL")
 VDD = 1.62
 
+# The compare-stack fault puts a stack at the smallest modelled width, 0.42 um,
+# with its length stretched to give one eighth of the drawn W/L.
+FAULT_WIDTH = 0.42
+
 # Write X = 1 and Y = 0 through the bitlines, then raise SLB, so that only the
-# X and SLB stack conducts. The matchline is held at VDD - 0.49 V, where the
-# NMOS precharge leaves it.
-DECK = """quartered stack at ss
+# X and SLB stack conducts. The matchline is held at VDD, where the PMOS
+# precharge leaves it.
+DECK = """weak stack at ss
 {header}.include {netlist}
 vvdd vdd 0 {{vdd}}
-vml ml 0 {{vdd - 0.49}}
+vml ml 0 {{vdd}}
 x1 ml sl slb wl blx blxb bly blyb vdd 0 tcam_cell
 vblx blx 0 {{vdd}}
 vblxb blxb 0 0
@@ -50,13 +54,23 @@ def schematic_netlist():
     return NETLIST
 
 
-def quartered(text):
-    """The netlist with each compare device, drawn at W 1.68 and L 0.15, at a quarter of W and twice L."""
+def drawn_width(text):
+    """The compare devices' common width, each drawn at L = 0.15."""
+    widths = set()
     for device in COMPARE_DEVICES:
         line = re.search(rf"^{device} .*$", text, re.M)
         assert line, f"{device} is missing"
-        assert re.search(r"\bL=0\.15\s.*\bW=1\.68\s", line[0]), f"{device} is not drawn at W=1.68 L=0.15"
-    return spice.resized(text, COMPARE_DEVICES, W="0.42", L="0.30")
+        sizes = dict(re.findall(r"\b([WL])=([0-9.]+)", line[0]))
+        assert float(sizes["L"]) == 0.15, f"{device} is not drawn at L = 0.15"
+        widths.add(float(sizes["W"]))
+    assert len(widths) == 1, f"the compare devices differ in width: {sorted(widths)}"
+    return widths.pop()
+
+
+def weakened(text):
+    """The netlist with every compare device at 0.42 um and one eighth of its drawn W/L."""
+    length = 8 * 0.15 * FAULT_WIDTH / drawn_width(text)
+    return spice.resized(text, COMPARE_DEVICES, W=f"{FAULT_WIDTH:g}", L=f"{length:.4g}")
 
 
 def stack_current(netlist, folder):
@@ -66,12 +80,18 @@ def stack_current(netlist, folder):
     return values["stack_ua"]
 
 
-def test_quartered_compare_stack_simulates_and_is_four_times_weaker(tmp_path):
+def test_weak_compare_stack_simulates_and_is_four_times_weaker(tmp_path):
     text = schematic_netlist().read_text()
-    (tmp_path / "quartered.spice").write_text(quartered(text))
+    (tmp_path / "weak.spice").write_text(weakened(text))
 
     drawn = stack_current(schematic_netlist(), tmp_path / "drawn")
-    weak = stack_current(tmp_path / "quartered.spice", tmp_path / "quartered")
+    weak = stack_current(tmp_path / "weak.spice", tmp_path / "weak")
 
     assert drawn > 0 and weak > 0
-    assert drawn >= 4 * weak, f"drawn {drawn:.1f} uA, quartered {weak:.1f} uA"
+    assert drawn >= 4 * weak, f"drawn {drawn:.1f} uA, weak {weak:.1f} uA"
+
+
+def test_compare_devices_of_unequal_width_fail():
+    text = schematic_netlist().read_text()
+    with pytest.raises(AssertionError):
+        drawn_width(spice.resized(text, ["XMCSL"], W="2"))
