@@ -34,7 +34,7 @@ For energy per search at tt we count the 15 words of 16 that miss, plus the repl
 Results
 -------
 
-The figures below come from one run of ``PYTHONPATH=. python3 benches/compare_width.py`` on the schematic netlist that ``make netlists`` writes, with ngspice 45. The decks and logs are kept in ``build/compare_width``. The run takes about four minutes on one core, and a second run gave the same figures.
+The figures below come from one run of ``PYTHONPATH=. python3 benches/compare_width.py`` on the schematic netlist that ``make netlists`` wrote at the time, with ngspice 45. The decks and logs are kept in ``build/compare_width``. The run takes about four minutes on one core, and a second run gave the same figures. Since then the two storage devices share one matchline drain, so the same command on today's schematic gives lower matchline capacitances, 2.83 fF instead of 3.17 fF for a cell storing a value at 0.84 um (Compare width and search energy).
 
 .. list-table:: One-bit-miss delay at ss
    :header-rows: 1
@@ -182,4 +182,4 @@ The case holds. A narrower compare device meets the delay budget at ss with less
 
 Narrowing the devices changes the compare-stack fault of the architecture's fault table, which would then be planted as one eighth of W/L at W = 0.42 um rather than as a quarter of W at twice L. It also moves the cell bench's 220 uA stack row and the matchline's budget. The layout is no obstacle, since it follows the schematic's sizes. In scratch sign-off runs outside CI, DRC and LVS passed on the cell drawn with compare devices of 0.42, 0.6 and 0.84 um, and of 0.42 um at L = 0.3 and 0.84 um. At 0.84 um and below the cell is 31.3 um2 instead of 35.4 um2.
 
-We choose the width with the search bench, where energy, delay and the margin over mismatch are measured on the whole array. Until then the cell stays at 1.68 um, as the design review's finding R3 sets it, and the case stays open on the pending list as ``case:5``.
+We chose the width later with the search bench on the whole array, 0.84 um (Compare width and search energy).

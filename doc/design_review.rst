@@ -29,12 +29,12 @@ Findings
      - Compare devices of 0.64 um quartered have no model and break difftap.2, so the fault cannot run.
      - Blocks a requirement
      - Compare devices of at least 1.68 um, and a fault patch that edits schematic and layout together.
-     - ``tests/test_quartered_stack.py`` runs the quartered cell at ss with no model error, 266.5 uA as drawn and 37.5 uA quartered, 7.1 times less (``python3 -m pytest -q tests/test_quartered_stack.py``). The fault entry ``weak_compare_stack`` patches the cell's schematic, which the layout follows, and fails ``search_delay`` (R2).
+     - The compare devices are now 0.84 um (case 5), and the fault is one eighth of the drawn W/L at the smallest modelled width, W = 0.42 um and L = 0.6 um. ``tests/test_weak_stack.py`` runs it at ss with no model error, 125.6 uA as drawn and 21.2 uA weakened, 5.9 times less, into a matchline at VDD (``python3 -m pytest -q tests/test_weak_stack.py``). The weakened cell passes DRC, LVS and extraction in a scratch sign-off run of a patched copy. The fault entry ``weak_compare_stack`` patches the cell's schematic, which the layout follows, and fails ``search_delay`` (R2).
    * - R4
      - The energy budget left out several parts, and a recount gave 25 to 35 fJ per bit against 25.
      - Blocks a requirement
      - Precharge after the searchlines fall, shields at 0.9 um, drivers clocked only on searches, a reduced matchline swing, then the levers in order.
-     - Not built yet: the search bench at tt with its energy split by supply. Pending row ``tcam16x16:spec:search_energy``.
+     - In part. The search bench at tt splits the energy by supply: 22.07 fJ per bit on the schematic at 0.84 um, 8.47 on the matchlines, 5.03 on the searchlines, 0.85 in the sense stages and 7.72 in control and latches (``signoff run signoff/tcam16x16.toml``). A hand sum gives 9.41 and 4.54 fJ for the matchlines and searchlines. The levers were tried in order, and the shared drain is adopted (Compare width and search energy). Not yet after extraction, where we expect about 29 fJ. Pending row ``tcam16x16:spec:search_energy``.
    * - R5
      - Area and perimeter terms alone give a third of Magic's capacitance for shielded met3.
      - Blocks a requirement
@@ -44,7 +44,7 @@ Findings
      - Nine or ten logic stages from CLK to MATCH gave 1.3 to 2.0 ns at ss against 1.2 ns.
      - Blocks a requirement
      - Key latched in the driver, MATCH straight through the window latch and wider compare devices, five stages plus the matchline.
-     - The search bench prints each stage. On the schematic at ss the path is 952 ps in six stages, with 203 ps on the matchline (``signoff run signoff/tcam16x16.toml``; the search path, section Results on the schematic). Not yet after extraction. Pending row ``tcam16x16:spec:search_delay``.
+     - The search bench prints each stage. On the schematic at ss the path is 877 ps in six stages at the compare width of 0.84 um, with 184 ps on the matchline (``signoff run signoff/tcam16x16.toml``; Compare width and search energy, section Delay budget). Not yet after extraction. Pending row ``tcam16x16:spec:search_delay``.
    * - R7
      - CI on two cores needed 164 to 340 CPU-minutes against 60 minutes.
      - Blocks a requirement
@@ -64,7 +64,7 @@ Findings
 Second review
 -------------
 
-A second reading of the plan raised six cases worked by hand without simulation. Case 5 concerns the ternary cell, the one part that exists, so we answered it with a sweep of the compare width on the cell's schematic (Compare device width). The other five concerned parts not built then, and we decided them by reasoning from the architecture. The search path's design note (The search path) now holds the rules for the parts built since and for those still to come. All six held for the plan.
+A second reading of the plan raised six cases worked by hand without simulation. Case 5 concerns the ternary cell, the one part that existed then, so we answered it first with a sweep of the compare width on the cell's schematic (Compare device width), and later on the whole array (Compare width and search energy). The other five concerned parts not built then, and we decided them by reasoning from the architecture. The search path's design note (The search path) now holds the rules for the parts built since and for those still to come. All six held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 1
      - A miss can pass the margin row while SAE closes the window before the miss has passed the sense stage and the latch.
      - Yes
-     - In part. SAE comes from the replica matchline through copies of the sense stage and of the window latch's capture path, in ``control``. On the schematic the strobe comes 260 ps after word 8's latch has passed its miss at ss (the search path, Results on the schematic). Not built yet: the margin bench's check of the latched MATCH in every sample.
+     - In part. SAE comes from the replica matchline through copies of the sense stage and of the window latch's capture path, in ``control``. On the schematic at 0.84 um the strobe comes 219 ps after word 8's latch has passed its miss at ss (Compare width and search energy, section Results at 0.84 um). Not built yet: the margin bench's check of the latched MATCH in every sample.
      - The search path, sections Design and Parts not built yet. Pending row ``case:1``.
    * - 2
      - A short CLK high phase either stalls a search with the searchlines down or lets the next key onto them.
@@ -88,8 +88,8 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 3
      - An NMOS-precharged word that has matched for long starts higher than the replica, which the margin deck's common start hides.
      - Yes, the size is still to be measured
-     - In part. The creep was measured on one word, 413 mV at ss, and the PMOS precharge chosen instead starts every line at VDD (Matchline precharge and sense scheme). Not built yet: the margin bench's starting levels.
-     - Matchline precharge and sense scheme. Pending row ``case:3``.
+     - In part. The creep was measured on one word, 413 mV at ss, and the PMOS precharge chosen instead starts every line at VDD (Matchline precharge and sense scheme). The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings at 0.84 um (Compare width and search energy, section Starting levels). Not built yet: the margin bench that starts from them.
+     - Matchline precharge and sense scheme; Compare width and search energy. Pending row ``case:3``.
    * - 4
      - A miss that never reaches MATCH is printed as the window's end, under 1.2 ns, so the stack fault passes.
      - Yes
@@ -98,8 +98,8 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 5
      - The 1.68 um floor serves only the planted fault, and a narrower compare device meets the delay with less energy.
      - Yes
-     - Still open. The width is chosen with the search bench, and narrowing needs the fault planted as one eighth of W/L at W = 0.42 um.
-     - Compare device width. Pending row ``case:5``.
+     - The search bench on the whole array's schematic chose 0.84 um from sweeps at 0.6, 0.84, 1.26 and 1.68 um, with the extracted cell bench's word setting the room for extraction. The fault is now one eighth of the drawn W/L at W = 0.42 um, and still fails ``search_delay`` (``signoff run signoff/tcam16x16.toml``, check faults).
+     - Compare device width; Compare width and search energy.
    * - 6
      - ADDR and the enables pass through while CLK is high, so a change after the edge can write a second word.
      - Yes
@@ -122,7 +122,7 @@ A third reading, of the plan as changed for the second review, found three fault
    * - C1
      - A word that has matched for long starts about 200 mV higher at ss, so its one-bit miss is slower than the width sweep's common start showed.
      - The search bench times the one-bit miss from its balanced level, its DC operating point with the precharge on and the search off. Under the PMOS precharge that level is VDD.
-     - The search bench's delay search, 0.954 ns at ss on the schematic at 1.68 um (``signoff run signoff/tcam16x16.toml``). Not yet at the chosen width or after extraction. Pending row ``finding:C1``.
+     - The search bench's delay search, 0.880 ns at ss on the schematic at the chosen width of 0.84 um (``signoff run signoff/tcam16x16.toml``), and 0.903 ns at the ss -40 C crossing. The width was chosen on that figure (Compare width and search energy). Not yet after extraction. Pending row ``finding:C1``.
    * - C2
      - After a long run of writes the replica has crept, SAE comes late and the next search's precharge phase is cut short.
      - The cycle proof adds an idle stretch, then a one-bit miss and a full match with CLK high at its minimum, and the match margin starts from the shortest precharge phase.
@@ -130,5 +130,5 @@ A third reading, of the plan as changed for the second review, found three fault
    * - C3
      - At -40 C the creep runs longer and ends higher, so levels recorded only at ss and 100 C start the line too low.
      - The balanced level is the DC operating point at every corner and crossing, and each sample starts from its own corner's levels.
-     - Not built yet: the margin bench at tt, ss, ff and the crossings. Pending row ``finding:C3``.
+     - In part. The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings (Compare width and search energy, section Starting levels). Not built yet: the margin bench at tt, ss, ff and the crossings. Pending row ``finding:C3``.
 

@@ -96,8 +96,8 @@ before has MATCH high from the window's opening until its own miss arrives.
 MATCH is valid one search delay after the edge.
 
 The replica matchline falls through its one stack with about 1.3 times the
-load of a word whose cells all store a value (144 fF against 109 fF in the
-hand sums below). Its copy of the sense stage and of the window latch's capture
+load of a word whose cells all store a value (65 fF against 51 fF at a compare
+width of 0.84 um, in the hand sums of Compare width and search energy). Its copy of the sense stage and of the window latch's capture
 path, then two inverters, make SAE. SAE closes every window, so MATCH holds
 until the next search opens it. It also clears search-active once CLK is low.
 With search-active clear the drivers let the searchlines fall, and once the
@@ -129,9 +129,12 @@ Search bench
 
 ``benches/search.sp`` is written by ``benches/search_bench.py``, which holds
 the table, the keys and every expected MATCH. It runs twice in one ngspice
-run. The first run times one search from every line's balanced level. Under
-the PMOS precharge that level is VDD, the line's DC operating point with the
-precharge on and the search off. The second run repeats the eight energy
+run. The first run makes a search with the far column masked, in which both
+timed one-bit-miss words match, and then times one search from every line's
+balanced level, in which they miss. Each timed MATCH therefore falls from a
+latched 1, however fast its matchline is. Under the PMOS precharge the
+balanced level is VDD, the line's DC operating point with the precharge on and
+the search off. The second run repeats the eight energy
 searches back to back at the measured cycle, then alternates a full match and
 a one-bit miss on word 0, runs 1 us of non-search cycles, and ends with a
 one-bit miss and a full match with CLK high for 0.4 ns. The second of these
@@ -185,6 +188,13 @@ value shows as a wrong MATCH.
    * - ``match_margin_mv``, ``miss_margin_mv``
      - At SAE rising in the first run, the lower matching line (words 0 and 9)
        above the trip, and the higher one-bit miss (words 8 and 11) below it.
+   * - ``start_word_balanced``, ``start_replica_balanced``
+     - Word 8's matchline and the replica's at the delay search's edge, their
+       balanced levels.
+   * - ``start_word_minimum``, ``start_replica_minimum``
+     - Word 0's matchline and the replica's at the edge of each full match of
+       word 0 that follows a search it missed in the second run, the lowest of
+       each.
 
 The table's word k matches energy key k, word 8 is key 0 with the far column
 flipped, word 9 is all don't care, word 10 is all never-match, and word 11 is
@@ -195,10 +205,13 @@ SLB stack, the stack that the compare-stack fault weakens.
 Results on the schematic
 ------------------------
 
-All figures are from one run of ``signoff run -j 5 signoff/tcam16x16.toml``
-on the schematic at today's compare width of 1.68 um, the same run that CI
-makes. The spec check took 12 minutes of wall time for the three corners, and
-the fault 11 more.
+All figures in this section, and in Crossings, Sizing and Hand checks below,
+are at the first compare width of 1.68 um, from one run of ``signoff run -j 5
+signoff/tcam16x16.toml`` on the schematic, the same run that CI made then. The
+spec check took 12 minutes of wall time for the three corners, and the fault
+11 more. The cell is now drawn at 0.84 um, with a shared matchline drain and a
+smaller precharge and searchline driver, and its figures are in Compare width
+and search energy.
 
 .. list-table::
    :header-rows: 1
