@@ -98,7 +98,7 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 5
      - The 1.68 um floor serves only the planted fault, and a narrower compare device meets the delay with less energy.
      - Yes
-     - The search bench on the whole array's schematic chose 0.84 um from sweeps at 0.6, 0.84, 1.26 and 1.68 um, with the extracted cell bench's word setting the room for extraction. The fault is now one eighth of the drawn W/L at W = 0.42 um, and still fails ``search_delay`` (``signoff run signoff/tcam16x16.toml``, check faults).
+     - The search bench on the whole array's schematic chose 0.84 um from sweeps at 0.6, 0.84, 1.26 and 1.68 um, with the extracted cell bench's word setting the room for extraction. The fault is now one eighth of the drawn W/L at W = 0.42 um, and still fails ``search_delay`` (``signoff run signoff/tcam16x16.toml``, check faults). The design change this asked for: the cell bench's row of at least 220 uA of stack current, which came from the 1.68 um budget, is replaced by ``cell_word_miss``, one word's one-bit miss on the extracted cell at ss within the matchline's share of the new delay budget, 355 ps, measured at 336 ps (``signoff sim signoff/tcam16x16.toml cell``).
      - Compare device width; Compare width and search energy.
    * - 6
      - ADDR and the enables pass through while CLK is high, so a change after the edge can write a second word.

@@ -198,10 +198,11 @@ Extraction
      -
 
 The second and third rows ran with a 2.5 um precharge below 1 um and 5 um above,
-the last two with 3 um. The word on the extracted cell takes 1.7 to 2.4 times as
+the last two with 3 um. The word on the extracted cell takes 1.6 to 2.4 times as
 long as on the schematic. Magic finds 2.39 fF of wiring on each cell's
-matchline in the first layout at 1.68 um, most of it met3 beside its shields
-and the met1 strap over the stacks' gates. A via stack on each drain in place of
+matchline in the first layout at 1.68 um, 1.19 fF of it to VSS, mostly the
+shields, and most of the rest to the stacks' gates and inner nodes under the
+met1 strap. A via stack on each drain in place of
 the strap gave 2.22 fF, shields at 1.5 um instead of 0.9 um 2.03 fF (2.0 um gave
 1.97 fF, and does not fit at narrow widths), and the shared drain with its one
 stack 1.66 fF at 0.84 um. The schematic's cell at 0.84 um carries 2.83 fF, so
