@@ -391,10 +391,62 @@ Extraction will add the wiring above to the matchlines, 1.66 fF a cell, about
 5.1 fJ per bit, and about 8 fF of met2 to each searchline, about 1.7 fJ. From
 22.1 fJ on the schematic we therefore expect about 29 fJ after extraction. Only
 selective precharge would bring it under 25 fJ, and it breaks the delay limit.
-Other schemes of the architecture's table were measured in Matchline precharge
-and sense scheme: the NMOS precharge uses a quarter less energy on the
-matchline, but its match margin after one phase is 124 mV at ss, under 150 mV,
-and the current race costs more per word than the PMOS precharge. We keep
+Before the levers we tried the architecture's other schemes again at 0.84 um,
+with ``PYTHONPATH=. python3 benches/precharge_scheme.py`` on today's schematic
+(one word and a replica, Matchline precharge and sense scheme).
+
+.. list-table:: Schemes on one word at 0.84 um
+   :header-rows: 1
+
+   * - Scheme
+     - Corner
+     - One-bit miss from the balanced start (ps)
+     - Strobe slack (ps)
+     - Match margin (mV)
+     - Energy per discharged word (fJ)
+   * - NMOS to VDD - Vtn
+     - ss
+     - 452
+     - -97
+     - 152
+     - 84
+   * - NMOS to VDD - Vtn
+     - tt
+     - 293
+     - -33
+     - 282
+     - 104
+   * - PMOS to VDD
+     - ss
+     - 252
+     - 29
+     - 768
+     - 112
+   * - PMOS to VDD
+     - tt
+     - 180
+     - 18
+     - 937
+     - 132
+   * - current race
+     - ss
+     - 615
+     - 197
+     - 728
+     - 165
+   * - current race
+     - tt
+     - 373
+     - 126
+     - 706
+     - 197
+
+The NMOS precharge would take about a fifth off the matchline energy, about
+1.8 fJ per bit at tt, but its replica still strobes 97 ps before a balanced
+one-bit miss at ss, and its match margin after a 1 ns phase is 152 mV before
+any mismatch. The current race is the slowest and costs the most on a miss.
+Neither replaces the PMOS precharge, and the NMOS saving alone would leave
+about 27 fJ after extraction. We keep
 ``search_energy`` open with its schematic figure. With the three recorded
 attempts (levers 2 to 4) and this estimate, we take the row to be out of reach
 at the chosen width, unless the layout issue cuts the matchline's wiring well
