@@ -19,7 +19,7 @@ from hadal_tiles import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "tcam_cell.sp"
-NETLISTS = [ROOT / "build" / "netlist" / name for name in ("tcam_cell.spice", "ml_sense.spice")]
+NETLIST = ROOT / "build" / "netlist" / "tcam_cell.spice"
 RUN_FOLDER = ROOT / "build" / "reduced_swing"
 
 # The driver's output device as drawn in sl_driver, and the rest of a column of
@@ -52,7 +52,7 @@ def run(folder, corner, follower):
     title, body = BENCH.read_text().split("\n", 1)
     cells = folder / "cells.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    cells.write_text("".join(path.read_text() for path in NETLISTS))
+    cells.write_text(NETLIST.read_text())
     deck = f"{title}\n{spice.corner_header(*CORNERS[corner])}.include {cells}\n{body}"
     names = ["word_miss_ps"] + (["searchline_level"] if follower else [])
     return spice.measure(reduced(deck) if follower else deck, folder, names)

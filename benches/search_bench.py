@@ -452,8 +452,9 @@ def cycle_lines(cycles):
 
 
 def balanced_start_lines():
-    """The first one-bit miss's matchline and the replica's at the delay search's edge, where the
-    precharge has held them since the table was written: their balanced levels."""
+    """The first one-bit miss's matchline and the replica's at the delay search's edge. The
+    precharge has held the word's since the table was written, its balanced level, and has
+    restored the replica's in the precharge phase that follows the priming search."""
     return [f"meas tran start_word_balanced find v(xdut.ml{MISS_WORD}) at = $&edge",
             "meas tran start_replica_balanced find v(xdut.rml) at = $&edge",
             "print start_word_balanced start_replica_balanced"]

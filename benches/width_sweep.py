@@ -37,9 +37,11 @@ FIGURES = ("delay_ns", "cycle_ns", "energy_fj", "energy_matchlines_fj", "energy_
            "short_clock_errors", "strobe_ps", "stage_enable_ps", "stage_searchline_ps", "stage_matchline_ps",
            "stage_sense_ps", "stage_latch_ps", "stage_output_ps", "evaluate_ps", "release_ps", "restore_ps")
 
-# The sign-off simulation of one corner of the search bench takes about 12 minutes
-# and 4.3 GB, so no more than one job for each 4.5 GB of free memory.
+# The sign-off simulation of one corner of the search bench takes about 12 minutes.
 SIMULATION_SECONDS = 3600
+
+# Each simulation takes 4.3 GB, so no more than one job for each 4.5 GB of free memory.
+JOBS = 4
 
 
 class SweepError(RuntimeError):
@@ -177,7 +179,7 @@ def main(arguments):
     parser.add_argument("--corners", nargs="+", default=["ss", "tt"])
     parser.add_argument("--set", type=setting, action="append", default=[], dest="extra")
     parser.add_argument("--label", default="widths")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--collect", action="store_true", help="read the logs of an earlier run, simulate nothing")
     options = parser.parse_args(arguments)
 

@@ -189,8 +189,9 @@ value shows as a wrong MATCH.
      - At SAE rising in the first run, the lower matching line (words 0 and 9)
        above the trip, and the higher one-bit miss (words 8 and 11) below it.
    * - ``start_word_balanced``, ``start_replica_balanced``
-     - Word 8's matchline and the replica's at the delay search's edge, their
-       balanced levels.
+     - Word 8's matchline at the delay search's edge, its balanced level, and
+       the replica's, after the precharge phase that follows the priming
+       search.
    * - ``start_word_minimum``, ``start_replica_minimum``
      - Word 0's matchline and the replica's at the edge of each full match of
        word 0 that follows a search it missed in the second run, the lowest of

@@ -576,8 +576,10 @@ Starting levels
 ---------------
 
 Under the PMOS precharge every line's balanced level is VDD. The search bench
-prints each line's level at the delay search's edge, after the precharge has
-held it since the table was written, and the proof word's and the replica's
+prints word 8's level at the delay search's edge, after the precharge has
+held it since the table was written, and the replica's at the same edge,
+after the precharge phase that follows the priming search. It also prints the
+proof word's and the replica's
 lowest level at the edge of each full match that follows a search the word
 missed, which includes the shortest precharge phase the proof allows. The
 crossings are from ``signoff sim signoff/tcam16x16.toml search --schematic

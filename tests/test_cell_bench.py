@@ -23,9 +23,7 @@ def row_limit(name):
 
 
 WORD_MISS_LIMIT_PS = row_limit("cell_word_miss")
-
-
-WORD_FIGURES = ["trip", "word_start", "word_miss_ps"]
+WORD_FIGURES = ["word_start", "word_miss_ps"]
 
 
 def without_word(body):
@@ -47,7 +45,7 @@ def run_bench(folder, netlist_text, corner=("ss", 1.62, 100), bitline="25f", wor
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(netlist_text)
     deck = f"{title}\n{spice.corner_header(*corner)}.include {netlist}\n{body}"
-    return spice.measure(deck, folder, FIGURES if word else [name for name in FIGURES if name not in WORD_FIGURES[1:]])
+    return spice.measure(deck, folder, FIGURES if word else [name for name in FIGURES if name not in WORD_FIGURES])
 
 
 @pytest.fixture(scope="module")
