@@ -7,9 +7,12 @@ timed = $(if $(TIMED),$(TIMED) '$(1)')
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 SCHEMATICS = tcam_cell dummy_cell replica_cell replica_load ml_sense sl_driver control
-LAYOUTS = via_stack_test nfet4_test pfet4_test tcam_cell
-NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tcam16x16.spice
-BENCHES = build/benches/search.sp
+PRIMITIVE_TESTS = via_stack_test nfet4_test pfet4_test shielded_wire_test differential_route_test
+LEAF_CELLS = tcam_cell dummy_cell replica_cell replica_load ml_sense sl_driver control
+LAYOUTS = $(PRIMITIVE_TESTS) $(LEAF_CELLS)
+ARRAYS = tcam16x16 tcam_slice
+NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
+BENCHES = build/benches/search.sp build/benches/margin.sp
 GDS = $(LAYOUTS:%=build/gds/%.gds)
 GENERATORS = $(wildcard hadal_tiles/*.py hadal_tiles/cells/*.py)
 
@@ -30,20 +33,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		--rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
 	test -s $@
 
-# The array's schematic and the search bench are typed out by scripts, whose
+# The arrays' schematics and the benches are typed out by scripts, whose
 # committed outputs sign-off compares with these.
-build/netlist/tcam16x16.spice: xschem/array_netlist.py
+$(ARRAYS:%=build/netlist/%.spice) &: xschem/array_netlist.py
 	mkdir -p build/netlist
-	$(PYTHON) xschem/array_netlist.py $@
+	$(PYTHON) xschem/array_netlist.py build/netlist
 
 build/benches/search.sp: benches/search_bench.py
 	mkdir -p build/benches
 	$(PYTHON) benches/search_bench.py build/benches
 
+build/benches/margin.sp: benches/margin_bench.py
+	mkdir -p build/benches
+	$(PYTHON) benches/margin_bench.py build/benches
+
 build/gds/%.gds: $(GENERATORS)
 	$(PYTHON) -m hadal_tiles.build build/gds $*
 
-build/gds/tcam_cell.gds: build/netlist/tcam_cell.spice
+$(LEAF_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/netlist/%.spice
 
 test:
 	$(call timed,build) $(MAKE) --no-print-directory all

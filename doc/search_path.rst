@@ -4,7 +4,8 @@ The search path
 The search path takes a key into the array and a MATCH bit out of every word.
 It is built from six leaf cells, each drawn as an xschem schematic, and the
 array's schematic ``tcam16x16`` is typed out from them by
-``xschem/array_netlist.py``. None of these cells is laid out yet. The
+``xschem/array_netlist.py``. Their layouts are described in Layout of the
+search path, and the tiler that joins them is not built yet. The
 matchline precharge and sense scheme was chosen first, on one word
 (Matchline precharge and sense scheme), and every cell below is designed for
 a PMOS precharge to VDD.
@@ -547,12 +548,11 @@ latches like the key's, transparent while CLK is low and closed from the rising
 edge. The Liberty gives setup and hold times for every latched input against
 the rising edge.
 
-The margin bench checks the latched MATCH of both words after the strobe in
-each of its 40 samples and counts wrong results in a row of our own with a
-maximum of 0 (case 1). It starts each line from its worst history at each
-corner. Under the PMOS precharge every line starts at VDD, so the worst
-histories differ only where a precharge phase is cut short, which the cycle
-proof's short-clock searches cover on the schematic.
+The margin bench is written and checks the latched MATCH of both words after
+each of its two searches (case 1), starting each line from its worst history
+at each corner (Layout of the search path). Its 40 samples at each corner, and
+the row of our own that counts wrong results with a maximum of 0, wait for the
+slice's layout.
 
 The pattern bench changes every input just after its hold time following each
 rising edge, and reads MATCH at the next rising edge and again after a write, a

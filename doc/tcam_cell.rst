@@ -15,7 +15,7 @@ device size from the schematic's netlist, so one edit of
 ``xschem/tcam_cell.sch`` moves the layout with it. Every device is drawn by the
 multi-finger MOS primitive and every via by the via array primitive.
 
-The cell is 7.08 um wide and 4.42 um tall. From left to right it holds the X
+The cell is 7.08 um wide and 4.43 um tall. From left to right it holds the X
 half, the compare strip and the Y half, which is the X half mirrored so that
 both storage nodes sit next to the strip. Each half has its n strip (bitline
 B, node B, VSS, node, bitline) below its p strip, with the two cross-coupled
@@ -86,9 +86,13 @@ poly, which Magic's rules require.
 Area
 ----
 
-Sign-off measures the bounding box at 31.3 um2, under both the 70 um2 limit
+Sign-off measures the bounding box at 31.4 um2, under both the 70 um2 limit
 and the 45 um2 stretch row (``signoff run signoff/tcam16x16.toml``). At 1.68 um
-it was 35.4 um2. We split it by hand into bands of the bounding box. The
+it was 35.4 um2. The substrate tap stands 0.135 um above the bottom edge, half
+the diffusion spacing, so that the tap of the mirrored row below keeps 0.27 um
+from it. A 3 x 3 block of mirrored cells failed ``difftap.3`` with the tap at
+0.125 um, and moving it cost 0.01 um of height. We split the area by hand into
+bands of the bounding box, measured before that move. The
 substrate tap band ends at the tap's implant edge (0.66 um), the n-well tap
 band starts where the well encloses the n-well tap (3.615 um), and the storage
 and compare columns meet halfway across the 0.27 um diffusion gaps.

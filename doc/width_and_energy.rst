@@ -61,7 +61,8 @@ same, as they would in a layout of pairs. LVS matched the layout with the
 schematic's default areas and with these, so they only tell the schematic
 simulation what the layout draws.
 
-The cell is 7.08 um by 4.42 um, 31.3 um2, against 35.4 um2 at 1.68 um. It
+The cell is 7.08 um by 4.43 um, 31.4 um2, against 35.4 um2 at 1.68 um. The
+last 0.01 um of height came later, with the array's mirrored rows (The ternary cell, section Area). It
 passes DRC, LVS and extraction in ``signoff run signoff/tcam16x16.toml``, and so
 does the cell with the compare-stack fault planted, in a scratch run of the same
 checks on a patched copy.

@@ -1,9 +1,9 @@
-"""Type out the schematic netlist of a TCAM array from its leaf cells.
+"""Type out the schematic netlists of the TCAM arrays from their leaf cells.
 
-    python3 xschem/array_netlist.py [OUTPUT]
+    python3 xschem/array_netlist.py [FOLDER]
 
-writes tcam16x16 to xschem/tcam16x16.spice, or to OUTPUT. The leaf cells come
-from their own xschem schematics, so the array holds no device size.
+writes tcam16x16.spice and tcam_slice.spice into xschem/, or into FOLDER. The
+leaf cells come from their own xschem schematics, so the arrays hold no device size.
 """
 
 import sys
@@ -12,7 +12,6 @@ from pathlib import Path
 from hadal_tiles.spice import folded
 
 HERE = Path(__file__).resolve().parent
-OUTPUT = HERE / "tcam16x16.spice"
 
 # Port order of each leaf cell, as its symbol gives it
 LEAF_PORTS = {
@@ -37,10 +36,11 @@ def bus(name, count):
 SUPPLIES = ["VDD", "VDDML", "VDDSL", "VDDSENSE", "VSS"]
 
 
-def ports(words, bits):
+def ports(words, bits, supplies=SUPPLIES, probes=()):
     """The array's ports. The wordlines and bitlines are ports until the write and read periphery exists."""
     return (["CLK", "SE"] + bus("KEY", bits) + bus("KMASK", bits) + bus("MATCH", words) + bus("WL", words)
-            + bus("BLX", bits) + bus("BLXB", bits) + bus("BLY", bits) + bus("BLYB", bits) + SUPPLIES)
+            + bus("BLX", bits) + bus("BLXB", bits) + bus("BLY", bits) + bus("BLYB", bits) + list(probes)
+            + list(supplies))
 
 
 def instance(name, cell, **nets):
@@ -55,14 +55,20 @@ def supplies(vdd="VDD"):
     return {"VDD": vdd, "VSS": "VSS"}
 
 
-def array(name, words, bits):
+def array(name, words, bits, joined=False):
     """The subcircuit text of one array.
 
     The replica column sits at the far end of every matchline from the sense
     stages, and the replica word is the last row, farthest from the searchline
-    drivers. Column 0 is the real column next to the replica column.
+    drivers. Column 0 is the real column next to the replica column. A joined
+    array has one VDD for every part, and its matchlines and strobe are pins.
     """
-    rows = [folded([".subckt", name] + ports(words, bits))]
+    part = (lambda supply: "VDD") if joined else (lambda supply: supply)
+    if joined:
+        head = ports(words, bits, ["VDD", "VSS"], bus("ML", words) + ["RML", "SAE"])
+    else:
+        head = ports(words, bits)
+    rows = [folded([".subckt", name] + head)]
 
     # Control and the shared periphery signals
     rows.append("* control")
@@ -73,22 +79,24 @@ def array(name, words, bits):
     rows.append("* searchline drivers")
     for bit in range(bits):
         rows.append(instance(f"driver{bit}", "sl_driver", KEY=f"KEY{bit}", KMASK=f"KMASK{bit}", LE="LE",
-                             LE_N="LE_N", SLEN="SLEN", SL=f"SL{bit}", SLB=f"SLB{bit}", VDDSL="VDDSL",
+                             LE_N="LE_N", SLEN="SLEN", SL=f"SL{bit}", SLB=f"SLB{bit}", VDDSL=part("VDDSL"),
                              **supplies()))
     rows.append(instance("driver_replica", "sl_driver", KEY="VSS", KMASK="VSS", LE="LE", LE_N="LE_N",
-                         SLEN="SLEN", SL="RSL", SLB="RSLB", VDDSL="VDDSL", **supplies()))
+                         SLEN="SLEN", SL="RSL", SLB="RSLB", VDDSL=part("VDDSL"), **supplies()))
 
-    # Words: the replica column's dummy cell, the real cells and the sense stage
+    # Words: the replica column's dummy cell, the real cells and the sense stage. The dummy
+    # sits on its word's wordline, which runs on through it in the layout; its halves hold 0
+    # against the bitlines tied to VDD while a write raises that wordline.
     for word in range(words):
         rows.append(f"* word {word}")
-        rows.append(instance(f"dummy_{word}", "dummy_cell", ML=f"ML{word}", SL="RSL", SLB="RSLB", WL="VSS",
+        rows.append(instance(f"dummy_{word}", "dummy_cell", ML=f"ML{word}", SL="RSL", SLB="RSLB", WL=f"WL{word}",
                              BLX="VDD", BLXB="VDD", BLY="VDD", BLYB="VDD", **supplies()))
         for bit in range(bits):
             rows.append(instance(f"cell_{word}_{bit}", "tcam_cell", ML=f"ML{word}", SL=f"SL{bit}", SLB=f"SLB{bit}",
                                  WL=f"WL{word}", BLX=f"BLX{bit}", BLXB=f"BLXB{bit}", BLY=f"BLY{bit}",
                                  BLYB=f"BLYB{bit}", **supplies()))
         rows.append(instance(f"sense{word}", "ml_sense", ML=f"ML{word}", PRE_N="PRE_N", WIN="WIN", WIN_N="WIN_N",
-                             MATCH=f"MATCH{word}", VDDML="VDDML", **supplies("VDDSENSE")))
+                             MATCH=f"MATCH{word}", VDDML=part("VDDML"), **supplies(part("VDDSENSE"))))
 
     # The replica word: a one-bit miss in the replica column, dummy cells on the real columns,
     # and the extra load with its scaled precharge at the sense end
@@ -98,21 +106,33 @@ def array(name, words, bits):
     for bit in range(bits):
         rows.append(instance(f"replica_{bit}", "dummy_cell", ML="RML", SL=f"SL{bit}", SLB=f"SLB{bit}", WL="VSS",
                              BLX=f"BLX{bit}", BLXB=f"BLXB{bit}", BLY=f"BLY{bit}", BLYB=f"BLYB{bit}", **supplies()))
-    rows.append(instance("replica_load", "replica_load", ML="RML", PRE_N="PRE_N", VDDML="VDDML", **supplies()))
+    rows.append(instance("replica_load", "replica_load", ML="RML", PRE_N="PRE_N", VDDML=part("VDDML"),
+                         **supplies()))
     rows.append(".ends")
     return "\n".join(rows) + "\n"
 
 
-def netlist():
-    header = (f"* Generated by xschem/array_netlist.py from the leaf cells' schematics; do not edit.\n"
-              f"* Run python3 xschem/array_netlist.py to write it again.\n")
-    return header + array("tcam16x16", 16, 16)
+HEADER = ("* Generated by xschem/array_netlist.py from the leaf cells' schematics; do not edit.\n"
+          "* Run python3 xschem/array_netlist.py to write it again.\n")
+
+# The slice keeps the real periphery around two words: word 0 is the full match
+# and word 1 the one-bit miss of the margin bench.
+ARRAYS = {
+    "tcam16x16": lambda: array("tcam16x16", 16, 16),
+    "tcam_slice": lambda: array("tcam_slice", 2, 16, joined=True),
+}
+
+
+def netlist(name="tcam16x16"):
+    return HEADER + ARRAYS[name]()
 
 
 def main(arguments):
-    output = Path(arguments[0]) if arguments else OUTPUT
-    output.write_text(netlist())
-    print(output)
+    folder = Path(arguments[0]) if arguments else HERE
+    for name in ARRAYS:
+        path = folder / f"{name}.spice"
+        path.write_text(netlist(name))
+        print(path)
 
 
 if __name__ == "__main__":

@@ -3,15 +3,20 @@
 The device sizes come from the schematic's netlist, so that one edit of the schematic
 moves the layout too. Rows of cells are mirrored in y and share the VSS rail at the
 bottom edge and the VDD rail at the top edge.
+
+The array's dummy and replica cells are variants drawn by the same generator. They keep
+the ternary cell's outline, rails and lines, and tie a few gates to a supply instead of
+to a storage node.
 """
 
 import math
-import re
-from dataclasses import dataclass
-from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db as db
 
 from hadal_tiles.layout import Drawn, LayoutError, Port, box, label, layer, place
 from hadal_tiles.primitives import mos, tap, via_array
+from hadal_tiles.schematic import device_sizes
 from hadal_tiles.technology import RULE, snap
 
 DEVICES = ["MXA", "MXBA", "MXN", "MXBN", "MXP", "MXBP",
@@ -44,41 +49,36 @@ SECOND_LEVEL = snap(math.ceil(max(RULE.li_width + RULE.li_space,
                                   _BAR + math.sqrt(RULE.poly_space ** 2 - _BAR_GAP ** 2)) / 0.005 - 1e-6) * 0.005)
 
 
-@dataclass(frozen=True)
-class Size:
-    width: float
-    length: float
-    fingers: int = 1
+
+class Ties(NamedTuple):
+    """Where a cell ties the gates that the ternary cell drives from its storage nodes.
+
+    pull is each half's pull-up and pull-down pair ("node" for its node B, or "VDD"),
+    compare_x the X stack's storage gate ("node", "VSS" or "VDD") and compare_y the
+    Y stack's ("node" or "VSS").
+    """
+
+    pull: str
+    compare_x: str
+    compare_y: str
 
 
-def read_sizes(netlist):
-    """Device sizes of the tcam_cell subcircuit in a SPICE netlist, by device name."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise LayoutError(f"schematic netlist {path} is missing; run make netlists first")
-    text = path.read_text().replace("\n+", " ")
-    body = re.search(r"^\.subckt\s+tcam_cell\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise LayoutError(f"{path} has no tcam_cell subcircuit")
-    sizes = {}
-    for line in body.group(1).splitlines()[1:]:
-        fields = line.split()
-        if not fields or fields[0][0] not in "xXmM":
-            continue
-        name = fields[0].upper()
-        name = name[1:] if name.startswith("XM") else name
-        values = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line))
-        try:
-            width, length = float(values["W"]), float(values["L"])
-            fingers = int(float(values.get("nf", 1)))
-        except (KeyError, ValueError) as error:
-            raise LayoutError(f"{path}: cannot read W, L and nf of {fields[0]}: {line.strip()}") from error
-        if fingers != 1:
-            raise LayoutError(f"{path}: {fields[0]} has nf={fingers}; the cell draws every device as one finger")
-        sizes[name] = Size(width, length, fingers)
-    missing = [name for name in DEVICES if name not in sizes]
-    if missing:
-        raise LayoutError(f"{path}: tcam_cell lacks devices {', '.join(missing)}")
+# The array's dummy cells hold 0 in both halves and keep their stacks off, except that
+# the replica turns its X stack on so that SLB alone pulls the matchline down.
+VARIANTS = {
+    "tcam_cell": Ties("node", "node", "node"),
+    "dummy_cell": Ties("VDD", "VSS", "VSS"),
+    "replica_cell": Ties("VDD", "VDD", "VSS"),
+}
+
+
+def read_sizes(netlist, subckt="tcam_cell"):
+    """Device sizes of the cell's subcircuit in a SPICE netlist, by device name."""
+    sizes = device_sizes(netlist, subckt, DEVICES)
+    for name, size in sizes.items():
+        if size.fingers != 1 or size.copies != 1:
+            raise LayoutError(f"{netlist}: {name} has nf={size.fingers} m={size.copies}; the cell draws every device"
+                              f" as one finger")
     return sizes
 
 
@@ -126,19 +126,20 @@ def _trim_diffusion(cell, strips):
             diffusion.insert(type(area)(left, area.bottom, right, area.top))
 
 
-def storage(layout, sizes, half):
+def storage(layout, sizes, half, name="tcam_cell", pull="node"):
     """One 6T half. Its true node sits at the right, next to the compare strip.
 
     Columns of the n strip are BLB, node B, VSS, node, BL; of the p strip node B, VDD, node.
     The pull-down gated by the node takes its contact below the n strip, on the track that
     also carries the node to the compare strip; the pull-up gated by node B takes its
-    contact above the p strip.
+    contact above the p strip. With pull "VDD" that contact is left for the well tap to
+    tie to VDD instead.
     """
-    cell = layout.create_cell(f"tcam_cell_storage_{half}")
-    name = half.upper()
-    access, access_b = sizes[f"M{name}A"], sizes[f"M{name}BA"]
-    down, down_b = sizes[f"M{name}N"], sizes[f"M{name}BN"]
-    up, up_b = sizes[f"M{name}P"], sizes[f"M{name}BP"]
+    cell = layout.create_cell(f"{name}_storage_{half}")
+    node = half.upper()
+    access, access_b = sizes[f"M{node}A"], sizes[f"M{node}BA"]
+    down, down_b = sizes[f"M{node}N"], sizes[f"M{node}BN"]
+    up, up_b = sizes[f"M{node}P"], sizes[f"M{node}BP"]
     word_extension = SECOND_LEVEL
 
     # n strip: access B, pull-down B, pull-down, access
@@ -173,9 +174,12 @@ def storage(layout, sizes, half):
     box(cell, "li1", columns[3].box.left, track.bottom, columns[3].box.right, columns[3].box.bottom + 0.01)
 
     # Node B to the pull-up gate, above the p strip
-    head = p[1]["gate_top"].box
-    box(cell, "li1", columns[1].box.left, head.bottom, head.right, head.top)
-    box(cell, "li1", columns[1].box.left, p[0]["sd0"].box.top - 0.01, columns[1].box.right, head.top)
+    if pull == "node":
+        head = p[1]["gate_top"].box
+        box(cell, "li1", columns[1].box.left, head.bottom, head.right, head.top)
+        box(cell, "li1", columns[1].box.left, p[0]["sd0"].box.top - 0.01, columns[1].box.right, head.top)
+    elif pull != "VDD":
+        raise LayoutError(f"a storage half ties its pull-up and pull-down gates to its node or VDD, not {pull!r}")
 
     # One npc over the three gate contacts below the n strip
     heads = [n[0]["gate_bottom"].box, n[1]["gate_bottom"].box, n[3]["gate_bottom"].box]
@@ -209,8 +213,11 @@ def storage(layout, sizes, half):
     return Drawn(cell, ports)
 
 
-def well_tap(layout, half, y):
-    """Add the n-well tap at height y, its VDD strap and the n-well island; return the island's top."""
+def well_tap(layout, half, y, pull="node"):
+    """Add the n-well tap at height y, its VDD strap and the n-well island; return the island's top.
+
+    With pull "VDD" the pull-up contact below the tap is tied up to it.
+    """
     cell = half.cell
     p_diff = half["p_diff"].box
     left = snap(-EDGE + RULE.nwell_enclose_ntap)
@@ -220,6 +227,10 @@ def well_tap(layout, half, y):
     place(cell, via_array(layout, "li1", "met1", grow="x", name=f"{cell.name}_ntap_via"), supply.center().x,
           tap_li.center().y)
     box(cell, "met1", supply.left, supply.bottom, supply.right, tap_li.center().y)
+    if pull == "VDD":
+        contact = half["pull_up_contact"].box
+        middle = contact.center().x
+        box(cell, "li1", middle - RULE.li_width / 2, contact.bottom, middle + RULE.li_width / 2, tap_li.top)
     top = snap(drawn["nwell"].box.top)
     box(cell, "nwell", -EDGE, p_diff.bottom - RULE.nwell_enclose_pdiff, p_diff.right + RULE.nwell_enclose_pdiff, top)
 
@@ -229,19 +240,25 @@ def well_tap(layout, half, y):
     return top
 
 
-def compare(layout, sizes):
+def compare(layout, sizes, name="tcam_cell", ties=VARIANTS["tcam_cell"]):
     """The compare strip: VSS, SLB, NX, X, ML, Y, NY, SL, VSS from left to right.
 
     The two stacks share one matchline drain column between their storage devices, which
-    halves the matchline's drain junction in each cell.
+    halves the matchline's drain junction in each cell. The storage gates take their
+    contacts below the strip, except an X gate tied to VDD, which takes its contact above,
+    one level over the SLB gate's.
     """
-    cell = layout.create_cell("tcam_cell_compare")
+    if ties.compare_x not in ("node", "VSS", "VDD") or ties.compare_y not in ("node", "VSS"):
+        raise LayoutError(f"the compare strip cannot tie its X gate to {ties.compare_x!r} and its Y gate to "
+                          f"{ties.compare_y!r}")
+    x_up = ties.compare_x == "VDD"
+    cell = layout.create_cell(f"{name}_compare")
     devices = _strip(cell, layout, [
         ("slb", "nfet", sizes["MCSLB"], "top", 0.0),
-        ("x", "nfet", sizes["MCX"], "bottom", 0.0),
+        ("x", "nfet", sizes["MCX"], "top" if x_up else "bottom", SECOND_LEVEL if x_up else 0.0),
         ("y", "nfet", sizes["MCY"], "bottom", SECOND_LEVEL),
         ("sl", "nfet", sizes["MCSL"], "top", 0.0),
-    ], prefix="tcam_cell_compare_")
+    ], prefix=f"{name}_compare_")
     columns = [devices[0]["sd0"], devices[0]["sd1"], devices[1]["sd1"], devices[2]["sd1"], devices[3]["sd1"]]
 
     # Search gates out to met2 over the inner columns
@@ -251,15 +268,20 @@ def compare(layout, sizes):
         left, right = min(head.left, column.box.left - RULE.li_enclose_licon_end), max(
             head.right, column.box.right + RULE.li_enclose_licon_end)
         box(cell, "li1", left, head.bottom, right, head.top)
-        via = place(cell, via_array(layout, "li1", "met2", grow="x", name=f"tcam_cell_compare_{key}_via"),
+        via = place(cell, via_array(layout, "li1", "met2", grow="x", name=f"{name}_compare_{key}_via"),
                     column.center.x, head.center().y)
         search_ports[key] = via["met2"]
 
-    # One npc over the staggered storage gate contacts
-    heads = [devices[1]["gate_bottom"].box, devices[2]["gate_bottom"].box]
+    # One npc over each pair of staggered gate contacts
     margin = RULE.npc_enclose_poly_licon
-    box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, heads[1].bottom - margin,
-        heads[1].right - RULE.li_enclose_licon_end + margin, heads[0].top + margin)
+    if x_up:
+        heads = [devices[0]["gate_top"].box, devices[1]["gate_top"].box]
+        box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, heads[0].bottom - margin,
+            heads[1].right - RULE.li_enclose_licon_end + margin, heads[1].top + margin)
+    else:
+        heads = [devices[1]["gate_bottom"].box, devices[2]["gate_bottom"].box]
+        box(cell, "npc", heads[0].left + RULE.li_enclose_licon_end - margin, heads[1].bottom - margin,
+            heads[1].right - RULE.li_enclose_licon_end + margin, heads[0].top + margin)
 
     _trim_diffusion(cell, [devices])
 
@@ -271,21 +293,26 @@ def compare(layout, sizes):
     box(cell, "nsdm", area.left - margin, area.bottom - margin, area.right + margin, area.top + margin)
 
     ports = {"ml": columns[2], "ground_left": columns[0], "ground_right": columns[4],
-             "x": devices[1]["gate_bottom"], "y": devices[2]["gate_bottom"],
+             "x": devices[1]["gate_top" if x_up else "gate_bottom"], "y": devices[2]["gate_bottom"],
              "diff": Port("diff", devices[0]["diff"].box + devices[3]["diff"].box)}
     ports.update({f"{key}_met2": port for key, port in search_ports.items()})
     return Drawn(cell, ports)
 
 
-def tcam_cell(layout, sizes):
-    cell = layout.create_cell("tcam_cell")
+def tcam_cell(layout, sizes, variant="tcam_cell"):
+    """The ternary cell, or one of its VARIANTS, which differ only in how a few gates are tied."""
+    if variant not in VARIANTS:
+        raise LayoutError(f"unknown variant {variant!r} of the ternary cell; variants are {', '.join(VARIANTS)}")
+    ties = VARIANTS[variant]
+    cell = layout.create_cell(variant)
     rail_top = RAIL_HEIGHT
 
     # The n strips sit where the word line clears the VSS rail
-    strip = compare(layout, sizes)
-    halves = {half: storage(layout, sizes, half) for half in ("x", "y")}
+    strip = compare(layout, sizes, variant, ties)
+    halves = {half: storage(layout, sizes, half, variant, ties.pull) for half in ("x", "y")}
     word_half = 0.16
-    ground_tap_top = RULE.implant_enclose_diff + 2 * RULE.tap_enclose_licon_end + RULE.licon_size
+    ground_tap_bottom = max(EDGE, RULE.implant_enclose_diff)
+    ground_tap_top = ground_tap_bottom + 2 * RULE.tap_enclose_licon_end + RULE.licon_size
     n_bottom = snap(max(rail_top + RULE.met1_space + word_half - halves["x"]["word"].center.y,
                         ground_tap_top + RULE.poly_licon_pdiff_space - halves["x"]["word"].box.bottom))
 
@@ -298,7 +325,7 @@ def tcam_cell(layout, sizes):
     supply_bottom = snap(supply_center - RAIL_HEIGHT / 2)
     ntap_y = snap(supply_center - n_bottom - tap_middle)
 
-    tops = [well_tap(layout, halves[half], ntap_y) for half in ("x", "y")]
+    tops = [well_tap(layout, halves[half], ntap_y, ties.pull) for half in ("x", "y")]
     storage_width = snap(halves["x"]["diff"].box.right)
     compare_width = snap(strip["diff"].box.right)
     height = snap(n_bottom + max(tops))
@@ -317,7 +344,9 @@ def tcam_cell(layout, sizes):
 
     # Storage nodes to the compare gates. Y's contact sits one level below X's, so its
     # track turns down at the gate.
-    for half, gate in ((left, middle["x"]), (right, middle["y"])):
+    for half, gate, tie in ((left, middle["x"], ties.compare_x), (right, middle["y"], ties.compare_y)):
+        if tie != "node":
+            continue
         track = half["node_track"].box
         head = gate.box
         if head.top < track.bottom:
@@ -332,27 +361,44 @@ def tcam_cell(layout, sizes):
     box(cell, "met1", 0, supply_bottom, width, supply_bottom + RAIL_HEIGHT)
     word_y = left["word"].center.y
     box(cell, "met1", 0, word_y - word_half, width, word_y + word_half)
-    word_via = via_array(layout, "li1", "met1", grow="x", name="tcam_cell_word_via")
+    word_via = via_array(layout, "li1", "met1", grow="x", name=f"{variant}_word_via")
     for half in (left, right):
         for key in ("word", "word_b"):
             place(cell, word_via, half[key].center.x, word_y)
 
-    # Substrate tap under the VSS rail
-    ground_tap = place(cell, tap(layout, "ptap", length=width - 2 * EDGE, name="tcam_cell_ptap"),
-                       EDGE, RULE.implant_enclose_diff)
+    # Substrate tap under the VSS rail, half the diffusion spacing up from the edge that the
+    # mirrored row below shares
+    ground_tap = place(cell, tap(layout, "ptap", length=width - 2 * EDGE, name=f"{variant}_ptap"),
+                       EDGE, ground_tap_bottom)
     implant = ground_tap["implant"].box
     box(cell, "psdm", 0, 0, width, implant.top)
     tap_li = ground_tap["li1"].box
     count = int((tap_li.width() - 0.4) / 1.0) + 1
-    tap_via = via_array(layout, "li1", "met1", grow="x", name="tcam_cell_ptap_via")
+    tap_via = via_array(layout, "li1", "met1", grow="x", name=f"{variant}_ptap_via")
     for index in range(count):
         x = tap_li.left + 0.2 + index * (tap_li.width() - 0.4) / max(count - 1, 1)
         place(cell, tap_via, x, tap_li.center().y)
 
+    # Compare gates tied to VSS drop to the tap along their heads' outer ends, which keeps
+    # them clear of each other
+    for key, tie, outer in (("x", ties.compare_x, "left"), ("y", ties.compare_y, "right")):
+        if tie == "VSS":
+            head = middle[key].box
+            stub = head.left if outer == "left" else head.right - RULE.li_width
+            box(cell, "li1", stub, tap_li.top - 0.01, stub + RULE.li_width, head.top)
+
+    # An X gate tied to VDD rises from its contact above the strip to the VDD rail
+    if ties.compare_x == "VDD":
+        head = middle["x"].box
+        x = head.center().x
+        supply_center = supply_bottom + RAIL_HEIGHT / 2
+        box(cell, "li1", x - RULE.li_width / 2, head.bottom, x + RULE.li_width / 2, supply_center)
+        place(cell, via_array(layout, "li1", "met1", name=f"{variant}_compare_supply_via"), x, supply_center)
+
     # Compare ground columns down to the VSS rail on met2, over the storage node tracks
     match_y = snap(n_bottom + strip["diff"].box.height() / 2)
-    column_via = via_array(layout, "li1", "met2", name="tcam_cell_compare_ground_via")
-    rail_via = via_array(layout, "met1", "met2", name="tcam_cell_compare_rail_via")
+    column_via = via_array(layout, "li1", "met2", name=f"{variant}_compare_ground_via")
+    rail_via = via_array(layout, "met1", "met2", name=f"{variant}_compare_rail_via")
     for key in ("ground_left", "ground_right"):
         x = middle[key].center.x
         top = place(cell, column_via, x, match_y)["met2"].box
@@ -360,11 +406,11 @@ def tcam_cell(layout, sizes):
         box(cell, "met2", top.left, bottom.bottom, top.right, top.top)
 
     # Matchline: one stack from the shared drain column straight up to met3
-    place(cell, via_array(layout, "li1", "met3", name="tcam_cell_match_stack"), middle["ml"].center.x, match_y)
+    place(cell, via_array(layout, "li1", "met3", name=f"{variant}_match_stack"), middle["ml"].center.x, match_y)
     box(cell, "met3", 0, match_y - MATCHLINE_WIDTH / 2, width, match_y + MATCHLINE_WIDTH / 2)
 
     # Shields, tied to VSS through the ground straps of both halves
-    shield_via = via_array(layout, "met2", "met3", name="tcam_cell_shield_via")
+    shield_via = via_array(layout, "met2", "met3", name=f"{variant}_shield_via")
     plate = shield_via["met3"].box.height() / 2
     room = min(match_y, height - match_y) - plate - RULE.met3_space / 2
     offset = snap(min(MATCHLINE_WIDTH / 2 + SHIELD_SPACE + SHIELD_WIDTH / 2, math.floor(room / 0.005) * 0.005))
@@ -373,7 +419,7 @@ def tcam_cell(layout, sizes):
     shields = [snap(match_y - offset), snap(match_y + offset)]
     for y in shields:
         box(cell, "met3", 0, y - SHIELD_WIDTH / 2, width, y + SHIELD_WIDTH / 2)
-    ground_via = via_array(layout, "met1", "met2", name="tcam_cell_ground_via")
+    ground_via = via_array(layout, "met1", "met2", name=f"{variant}_ground_via")
     for half in (left, right):
         x = half["ground"].center.x
         box(cell, "met2", x - GROUND_STRAP / 2, rail_top / 2, x + GROUND_STRAP / 2, shields[1])
@@ -393,4 +439,21 @@ def tcam_cell(layout, sizes):
     label(cell, "met1", "WL", (width / 2, word_y))
     label(cell, "met1", "VDD", (width / 2, supply_bottom + RAIL_HEIGHT / 2))
     label(cell, "met1", "VSS", (width / 2, rail_top / 2))
-    return cell
+
+    # Ports in the cell's own coordinates, for the tiler and the cells pitched to the row
+    ports = {name: Port("met2", db.DBox(port.center.x - 0.1, 0, port.center.x + 0.1, height))
+             for name, port in lines.items()}
+    ports.update({
+        "ML": Port("met3", db.DBox(0, match_y - MATCHLINE_WIDTH / 2, width, match_y + MATCHLINE_WIDTH / 2)),
+        "SHIELD_LOW": Port("met3", db.DBox(0, shields[0] - SHIELD_WIDTH / 2, width, shields[0] + SHIELD_WIDTH / 2)),
+        "SHIELD_HIGH": Port("met3", db.DBox(0, shields[1] - SHIELD_WIDTH / 2, width, shields[1] + SHIELD_WIDTH / 2)),
+        "WL": Port("met1", db.DBox(0, word_y - word_half, width, word_y + word_half)),
+        "VDD": Port("met1", db.DBox(0, supply_bottom, width, supply_bottom + RAIL_HEIGHT)),
+        "VSS": Port("met1", db.DBox(0, 0, width, rail_top)),
+        "boundary": Port("boundary", db.DBox(0, 0, width, height)),
+    })
+    return Drawn(cell, ports)
+
+
+def build(layout, netlists="build/netlist"):
+    return tcam_cell(layout, read_sizes(f"{netlists}/tcam_cell.spice"))
