@@ -66,9 +66,11 @@ met4.
        into buses. SL and SLB leave at its top edge on met2 at x = 2.25 and
        4.83 um. KEY and KMASK are pads.
    * - ``control``
-     - see below
-     - Pads only. CLK and SE at the bottom, SLEN, LE and LE_N on the left,
-       PRE_N, WIN, WIN_N, SAE, RML and RSL at the top.
+     - 20.71 x 15.35
+     - Two bands of device rows around met1 routing channels, with pads
+       only. CLK and SE at the bottom, SLEN, LE and LE_N on the left, PRE_N,
+       WIN, WIN_N, SAE, RML and RSL at the top, and a VDD and a VSS pad at
+       both the top and the bottom.
 
 .. list-table:: Gate ties of the array's cell variants
    :header-rows: 1

@@ -88,11 +88,15 @@ MCON_HALF = RULE.mcon_size / 2
 PLATE_LONG = snap(VIA_HALF + RULE.met1_enclose_via_end)
 PLATE_SHORT = snap(VIA_HALF + RULE.met1_enclose_via)
 
+# Channel tracks and stubs are as wide as a via's plate across them
 TRACK = 2 * PLATE_SHORT
 STUB = 2 * PLATE_SHORT
 
-# A bar over a single column is this tall to meet met1's minimum area
-BAR = snap(math.ceil(RULE.met1_min_area / (2 * (MCON_HALF + RULE.met1_enclose_mcon_end)) / 0.005) * 0.005)
+# A bar ends this far past its outer columns' contacts, which leaves met1 spacing between the
+# bars of two nets on neighbouring columns. A bar over a single column is then this tall to
+# meet met1's minimum area.
+COLUMN_REACH = snap(MCON_HALF + RULE.met1_enclose_mcon_end)
+BAR = snap(math.ceil(RULE.met1_min_area / (2 * COLUMN_REACH) / 0.005) * 0.005)
 
 # Heights above a row's rail: the tap, the E bars just clear of the rail, and the diffusion
 # clear of the tap
@@ -103,7 +107,6 @@ DIFF_BOTTOM = snap(TAP_HALF + RULE.diff_space)
 
 # The outer rails sit this far in, which keeps their taps' implant inside the cell
 OUTER_RAIL = TAP_IMPLANT
-
 
 # SLEN drives the searchline drivers of all 17 rows, so its bars, stubs and track are wider:
 # track height, stub width and bar height
@@ -122,10 +125,6 @@ FIRST_SLOT = snap(LEFT_COLUMN + RULE.met2_space + WIDE["SLEN"][1] / 2)
 # the li1 under a gate contact, and the via plates on the bars
 SPACE = {"G": RULE.li_space, "O": RULE.met1_space, "E": RULE.met1_space}
 REACH = {"G": MCON_HALF, "O": PLATE_LONG, "E": PLATE_LONG}
-
-# A bar ends this far past its outer columns' contacts, which leaves met1 spacing between the
-# bars of two nets on neighbouring columns
-COLUMN_REACH = snap(MCON_HALF + RULE.met1_enclose_mcon_end)
 
 # Extra room between the gates either side of a shared column, on the narrower device's side:
 # enough for the two gate contact bars, and for the wider diffusion to clear the narrower gate
@@ -344,7 +343,8 @@ def control(layout, sizes):
             break
         except _Blocked as blocked:
             movable = {(pin.net, pin.slot) for pin in blocked.pins if pin.kind in ("feed", "pad", "rail")}
-            fixed = {(pin.row.name, pin.slot) for pin in blocked.pins if pin.kind == "device" and pin.row.name in avoid}
+            fixed = {(pin.row.name, pin.slot) for pin in blocked.pins
+                     if pin.kind == "device" and pin.row.name in avoid}
             if movable - forbidden:
                 forbidden |= movable
             elif any(slot not in avoid[name] for name, slot in fixed):
@@ -418,9 +418,9 @@ def _plan_row(layout, row, sizes, opposite=None, avoid=()):
     gate contacts, the O bars under them and the E bars beside the rail. Devices that share
     columns form a chain, which goes as far left as each level's spacing to the other nets
     allows, and then up to one slot farther right where its pins fit closest, or up to four
-    when none fits within one. opposite holds
-    the slots that the row across the channel already uses, by net; in avoid, no pin may
-    take such a slot for another net. The devices are drawn in layout, a scratch layout.
+    when none fits within one. opposite holds the slots that the row across the channel
+    already uses, by net; in avoid, no pin may take such a slot for another net. The devices
+    are drawn in layout, a scratch layout.
     """
     opposite = opposite or {}
     items = []
@@ -435,7 +435,7 @@ def _plan_row(layout, row, sizes, opposite=None, avoid=()):
         raise LayoutError(f"{items[0].name} has no device before it to share a column with")
 
     # Finger counts. A device whose end column would carry the wrong net for a shared column
-    # takes one more finger.
+    # takes a finger more or, failing that, fewer.
     drawn_sizes = {item.name: _fingers(item.name, sizes[item.name], MAX_FINGER[row.type]) for item in items}
     for before, item in zip(items, items[1:]):
         if not item.shared:
@@ -459,8 +459,7 @@ def _plan_row(layout, row, sizes, opposite=None, avoid=()):
                               "give them the same net there")
 
     # One gate contact height for the whole row
-    scratch = new_layout()
-    lowest = {name: mos(scratch, row.type, width=finger, length=sizes[name].length, fingers=count,
+    lowest = {name: mos(layout, row.type, width=finger, length=sizes[name].length, fingers=count,
                         gate_contacts="top", well=False)["gate_top"].box.bottom
               for name, (count, finger) in drawn_sizes.items()}
     row.gate = max(lowest.values())
