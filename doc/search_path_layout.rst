@@ -110,6 +110,44 @@ DRC-only runs outside CI: three abutting ``sl_driver`` cells, a
 below, a ``tcam_cell`` with a ``replica_load`` on its right, and a 3 x 3 block
 of mixed array cells with mirrored rows. All were clean in KLayout and Magic.
 
+The search bench with the periphery extracted
+----------------------------------------------
+
+Once a leaf cell has a layout, ``signoff run`` simulates the array's
+schematic with that cell's extracted netlist in place of its schematic. The
+search bench therefore now runs with ``control``, ``sl_driver``, ``ml_sense``
+and the dummy cells extracted with resistance and capacitance, while
+``tcam_cell`` still comes from its schematic. That moved its figures
+(``.ci/run`` on a clean clone of this change).
+
+.. list-table:: Search bench at ss before and after the periphery's extraction
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - All schematic
+     - Periphery extracted
+   * - delay at ss (ns)
+     - 0.880
+     - 1.007
+   * - cycle at ss (ns)
+     - 3.07
+     - 3.20
+   * - energy at tt (fJ per bit)
+     - 22.07
+     - 23.96
+
+At ss the sense stage and the window latch together take 298 ps, against
+206 ps before, the matchline stage 199 ps against 184 ps, and MATCH into
+10 fF 143 ps against 122 ps. The enable and searchline stages did not move.
+Adding the extracted cell's 230 ps penalty on the matchline and searchlines
+that we estimated before (0.880 ns on the schematic against about 1.11 ns
+expected after extraction, in Compare width and search energy) gives about
+1.24 ns, over the 1.2 ns limit. The latch's extracted wiring is where we look
+first. The capture slack, from word 8's latch to the strobe, is now 32 ps at
+ff, 61 ps at tt and 113 ps at ss, which the margin bench on the extracted slice
+must confirm before the replica ratio can stay.
+
 Wire primitives
 ---------------
 
