@@ -12,7 +12,8 @@ LEAF_CELLS = tcam_cell dummy_cell replica_cell replica_load ml_sense sl_driver c
 LAYOUTS = $(PRIMITIVE_TESTS) $(LEAF_CELLS)
 ARRAYS = tcam16x16 tcam_slice
 NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
-BENCHES = build/benches/search.sp build/benches/margin.sp
+SEARCH_DECKS = search.sp search_periphery.sp search_timing.sp
+BENCHES = $(SEARCH_DECKS:%=build/benches/%) build/benches/margin.sp
 GDS = $(LAYOUTS:%=build/gds/%.gds)
 GENERATORS = $(wildcard hadal_tiles/*.py hadal_tiles/cells/*.py)
 
@@ -39,7 +40,7 @@ $(ARRAYS:%=build/netlist/%.spice) &: xschem/array_netlist.py
 	mkdir -p build/netlist
 	$(PYTHON) xschem/array_netlist.py build/netlist
 
-build/benches/search.sp: benches/search_bench.py
+$(SEARCH_DECKS:%=build/benches/%) &: benches/search_bench.py
 	mkdir -p build/benches
 	$(PYTHON) benches/search_bench.py build/benches
 
@@ -52,10 +53,19 @@ build/gds/%.gds: $(GENERATORS)
 
 $(LEAF_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/netlist/%.spice
 
+# CI's search deck takes only control, the replica load and the sense stage from
+# their extraction, since a corner with the searchline drivers or the array's
+# cells extracted costs more CPU time than CI has (Layout of the search path,
+# section Simulation cost). make signoff runs sign-off's own deck, with every
+# laid-out leaf cell extracted.
+CI_SEARCH_DECK = search_timing.sp
+CI_EXTRACTED = ml_sense control replica_load
+
 test:
 	$(call timed,build) $(MAKE) --no-print-directory all
 	$(call timed,unit tests) $(MAKE) --no-print-directory unit
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory signoff-primitives
+	$(MAKE) --no-print-directory signoff-tcam16x16 SEARCH_DECK=$(CI_SEARCH_DECK) EXTRACTED='$(CI_EXTRACTED)'
 	$(MAKE) --no-print-directory pending
 
 unit:
@@ -65,6 +75,15 @@ signoff: signoff-primitives signoff-tcam16x16
 
 signoff-%: all
 	$(call timed,signoff $*) signoff run -j $(JOBS) signoff/$*.toml
+
+# The search deck and the leaf cells it must take from their extraction, all
+# laid-out cells where none are named
+SEARCH_DECK ?= search.sp
+EXTRACTED ?=
+
+signoff-tcam16x16: all
+	$(call timed,signoff tcam16x16) signoff run -j $(JOBS) -D search_deck=$(SEARCH_DECK) signoff/tcam16x16.toml
+	$(PYTHON) -m hadal_tiles.definitions signoff/tcam16x16.toml build/signoff/tcam16x16 search $(EXTRACTED)
 
 pending:
 	@echo "signoff/pending:"

@@ -57,7 +57,7 @@ MINIMUM_HIGH = 0.4
 # miss again just after CLK falls.
 ALTERNATING_SEARCHES = 4
 IDLE_PERIOD = 100.0
-IDLE_CYCLES = 10
+IDLE_CYCLES = 0
 # The proven cycle is the measured one times this
 CYCLE_GUARD = 1.1
 # A line counts as restored for the next search at this fraction of VDD.
@@ -306,15 +306,55 @@ vtrip_supply trip_supply 0 {{vdd}}
 vtrip_line trip_line 0 pwl(0 {{vdd}} {turn:g}n 0 {ramp:g}n {{vdd}})
 xtrip trip_line trip_supply trip_supply 0 trip_match trip_supply trip_supply 0 ml_sense
 ctrip trip_match 0 10f
+
+* Idle copies of the other leaf cells that this deck takes from their
+* extraction, on a supply of their own: {extracted}. Sign-off puts the
+* extraction of every laid-out cell that the deck instantiates ahead of the
+* array's schematic, and ngspice keeps the first definition of a subcircuit and
+* ignores the later one, so the array is built of these extractions.
+{anchors}
 """
 
+# Idle port levels of each anchored leaf cell, in the order of its ports. Inputs
+# sit at their idle levels and outputs are left to the cell.
+ANCHORS = {
+    "tcam_cell": "anchor 0 0 0 anchor anchor anchor anchor anchor 0",
+    "dummy_cell": "anchor 0 0 0 anchor anchor anchor anchor anchor 0",
+    "replica_cell": "anchor 0 0 0 anchor anchor anchor anchor anchor 0",
+    "replica_load": "anchor anchor anchor anchor 0",
+    "sl_driver": "0 0 anchor 0 0 anchor_sl anchor_slb anchor anchor 0",
+    "control": "0 0 anchor 0 anchor_slen anchor_le anchor_le_n anchor_pre_n anchor_win anchor_win_n anchor_sae anchor 0",
+}
 
-def macro(title):
+# The leaf cells that each deck takes from their extraction, ml_sense through its
+# trip copy and the others through their anchors. Sign-off's own deck takes every
+# laid-out leaf cell. CI's takes the cells of the self-timed path only, since a
+# corner with the searchline drivers or the array's cells extracted costs more
+# CPU time than CI has, and the periphery deck adds the drivers to them
+# (Layout of the search path, section Simulation cost).
+EXTRACTED = {
+    "every": ("ml_sense",) + tuple(ANCHORS),
+    "periphery": ("ml_sense", "sl_driver", "control", "replica_load"),
+    "timing": ("ml_sense", "control", "replica_load"),
+}
+DECKS = {"every": "search.sp", "periphery": "search_periphery.sp", "timing": "search_timing.sp"}
+TITLES = {"every": "every laid-out leaf cell extracted", "periphery": "the periphery's leaf cells extracted",
+          "timing": "control, the replica load and the sense stage extracted"}
+
+
+def anchors(extracted):
+    lines = ["vanchor anchor 0 {vdd}"]
+    lines += [f"xanchor_{cell} {nets} {cell}" for cell, nets in ANCHORS.items() if cell in extracted]
+    return "\n".join(lines)
+
+
+def macro(title, extracted):
     nets = ([f"key{bit}" for bit in range(BITS)] + [f"kmask{bit}" for bit in range(BITS)]
             + [f"match{word}" for word in range(WORDS)]
             + [f"wl{word}" for word in range(WORDS)]
             + [f"{name}{bit}" for name in BITLINES for bit in range(BITS)])
-    return HEADER.format(title=title, period=PERIOD, nets="+ " + folded(nets),
+    return HEADER.format(title=title, period=PERIOD, nets="+ " + folded(nets), anchors=anchors(extracted),
+                         extracted=", ".join(extracted),
                          turn=(DELAY_EDGE + PERIOD) / 2, ramp=DELAY_EDGE + PERIOD,
                          loads="\n".join(f"cmatch{word} match{word} 0 10f" for word in range(WORDS)))
 
@@ -498,7 +538,8 @@ def energy_lines(cycles):
     return lines
 
 
-def search_deck(table):
+def search_deck(table, leaves="every"):
+    extracted = EXTRACTED[leaves]
     measuring, proof = measuring_cycles(table), proof_cycles(table)
     end_measuring = measuring[-1].edge + PERIOD / 2
     end_proof = proof[-1].edge + EDGE
@@ -545,7 +586,7 @@ def search_deck(table):
         "print cycle_ns match_errors short_clock_errors",
     ]
     sections = [
-        macro("tcam16x16 search bench"),
+        macro(f"tcam16x16 search bench, {TITLES[leaves]}", extracted),
         "* Inputs of the delay search, and of the energy searches and cycle proof",
         sources(measuring, "_measure"),
         sources(proof, "_proof"),
@@ -556,7 +597,7 @@ def search_deck(table):
         "",
         "* The loop through search-active, the replica and the strobe also has a mid-rail DC",
         "* solution, which the operating point found at ff, so it is steered to the idle state.",
-        ".nodeset v(xdut.xcontrol.sa_n) = {vdd}",
+        ".nodeset v(xdut.xcontrol.sa_n) = {vdd}" + " v(xanchor_control.sa_n) = {vdd}" * ("control" in extracted),
         "",
         ".control",
         "\n".join(control),
@@ -568,9 +609,9 @@ def search_deck(table):
 
 def main(arguments):
     folder = Path(arguments[0]) if arguments else HERE
-    path = folder / "search.sp"
-    path.write_text(search_deck(table()))
-    print(path)
+    for leaves, name in DECKS.items():
+        (folder / name).write_text(search_deck(table(), leaves))
+        print(folder / name)
 
 
 if __name__ == "__main__":

@@ -132,3 +132,52 @@ A third reading, of the plan as changed for the second review, found three fault
      - The balanced level is the DC operating point at every corner and crossing, and each sample starts from its own corner's levels.
      - In part. The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings (Compare width and search energy, section Starting levels). The margin bench takes every level from the run's own corner, and ran on the slice's schematic at tt, ss, ff and both crossings outside CI (Layout of the search path). Not built yet: the margin bench on the extracted slice. Pending row ``finding:C3``.
 
+Review of the extracted search path
+-----------------------------------
+
+At the review of the search path's layout, the search bench was run again with every laid-out leaf cell taken from its extraction, and a random draw of extra faults was planted in a copy of the project. The first showed that sign-off had used only ``ml_sense``'s extraction, so the figures we had recorded "with the periphery extracted" were not. With every leaf cell extracted the delay at ss is 1.445 ns, the cycle proof at ss fails, and the energy at tt is 37.65 fJ per bit (Layout of the search path, section Search figures after extraction). The plan was changed for these figures, and one reviewer read the changed plan by hand and found five faults, D1 to D5. The two rows before them are what the review found in the project itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run that covers it
+   * - E1
+     - The search figures given "with the periphery extracted" took only ``ml_sense`` from its extraction. Sign-off puts first the extraction of each laid-out cell that the deck instantiates, ngspice keeps the first of two definitions, and the deck instantiated only the sense stage's trip copy, so every other leaf cell came from the array's schematic.
+     - Misleads
+     - The search deck holds an idle copy of every leaf cell that it takes from its extraction, so sign-off puts each extraction first. The layout note states the mechanism, and each search figure names the cells it took from their extraction.
+     - ``hadal_tiles/definitions.py``, which ``make`` runs after each sign-off run of ``tcam16x16``, fails when the first definition of a laid-out leaf cell in any corner's ``cells.spice`` is not its extraction (``tests/test_definitions.py``, with an ngspice run that shows which of two definitions is simulated). ``tests/test_search_bench.py`` checks that each deck instantiates exactly the leaf cells it names.
+   * - E2
+     - Doubling the divisor in ``energy_lines`` and writing the deck again passed all 258 unit tests.
+     - Misleads
+     - A test runs the deck's own energy lines on stand-in supplies, each drawing a known charge in every search of the energy window and ten times as much outside it.
+     - ``test_energy_is_each_supply_charge_times_vdd_per_bit`` in ``tests/test_search_bench.py``. Patched copies of ``benches/search_bench.py`` with the divisor doubled or halved, the sign swapped, the matchline and searchline sources swapped, or the window ending one search late each fail it.
+   * - D1
+     - SAE comes from a copy of the MATCH latch. If the copy holds until changed, SAE never comes back after the first search. If it follows the replica's line, a match's set acting on SAE's level writes 1 into words that missed.
+     - Blocks a requirement
+     - The copy takes the capture path's timing only, SAE is a self-timed pulse whose end resets the copy, a match's set acts only during the pulse, and precharge starts after it.
+     - Not built yet: the circuit change and a cycle proof that counts any MATCH change between searches as an error. Pending row ``finding:D1``.
+   * - D2
+     - Precharge waited for CLK falling, so with a 50 % clock the release and the restore had to fit in the low half, and the period was at least 4.31 ns whatever the search path did.
+     - Blocks a requirement
+     - The searchline drivers release at the end of SAE and precharge follows, and only the key and mask latches wait for CLK falling. Release and restore get budgets of their own.
+     - In part. The search bench prints release and restore, 646 and 1693 ps at ss with every leaf cell extracted (``make signoff``). Not built yet: the circuit change. Pending row ``finding:D2``.
+   * - D3
+     - The first wiring budgets give a layout that passes every budget and still lands at 1.09 to 1.19 ns.
+     - Misleads
+     - Each budget is derived from its stage target. Where wiring alone cannot reach a target, the circuit is changed on the schematic first, and control's paths get budgets in picoseconds.
+     - In part. The search bench prints each stage with every leaf cell extracted (``make signoff``). Not built yet: the budget file and its check. Pending row ``finding:D3``.
+   * - D4
+     - The energy gap is about twice what the plan stated, and only the footer of lever 5 reaches 25 fJ, yet the plan closed the delay first.
+     - Blocks a requirement
+     - Every lever carries its expected saving, and the energy scheme is chosen on a one-word study of the footer before the cells are redrawn for delay.
+     - In part. The energy by part with every leaf cell extracted, 37.65 fJ per bit at tt (``make signoff``). Not built yet: the energy by net and the footer study. Pending row ``finding:D4``.
+   * - D5
+     - The 120 margin samples and the three search corners cannot fit CI's 120 CPU-minutes with an extracted deck at a small factor of the schematic's cost.
+     - Blocks a requirement
+     - A CPU budget for each sign-off job, with each extracted bench at about half of the schematic's cost or less.
+     - In part. The CPU time of every sign-off item and the 2-core estimate are in Layout of the search path, section Simulation cost, and CI prints each step's time. The extracted search corner and margin sample are far over their budgets. Pending row ``finding:D5``.

@@ -335,10 +335,18 @@ steps and took 3 minutes. The architecture's CI budget planned 20 s a sample
 and 40 CPU-minutes for the 120 samples. At 48 s the same runs take about 96
 CPU-minutes, 48 minutes on two cores on top of the rest of CI, before the
 extraction's resistors slow each run further. So the bench is not in the CI
-configuration yet. When the slice is laid out we measure the extracted
-sample, and the first thing the plan drops is the coarse half of the trip
-sweep, which can start from the schematic's trip of each corner with a window
-of a few steps.
+configuration yet.
+
+The slice has no layout yet, so no sample has run on its extraction. To
+measure what extraction does to a sample's cost we ran the nominal margin
+deck at ss by hand with the seven leaf cells' extractions ahead of the
+slice's schematic, so that every leaf cell came from its extraction and only
+the wiring between cells was left out. It took 685 CPU-seconds and 1.4 GB,
+against 62 CPU-seconds for the same deck on the schematic, eleven times as
+much. It gave 793 mV of match margin, 718 mV of miss margin, 439 ps of
+capture slack, a delay of 1.314 ns and no wrong MATCH, against 768 mV,
+650 mV, 222 ps and 0.824 ns on the schematic. At that cost the 120 samples
+take about 1,370 CPU-minutes, against the 40 of the architecture's budget.
 
 What is not built yet
 ---------------------

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -228,8 +229,30 @@ def test_deck_title_names_its_generator(table):
     assert "benches/search_bench.py" in title
 
 
-def test_committed_deck_is_the_generated_one(table):
-    assert (ROOT / "benches" / "search.sp").read_text() == search_bench.search_deck(table)
+@pytest.mark.parametrize("leaves", sorted(search_bench.DECKS))
+def test_committed_deck_is_the_generated_one(table, leaves):
+    committed = ROOT / "benches" / search_bench.DECKS[leaves]
+    assert committed.read_text() == search_bench.search_deck(table, leaves)
+
+
+# Leaf cells taken from their extraction
+
+def test_every_laid_out_leaf_cell_is_extracted_in_the_sign_off_deck():
+    leaves = set(re.findall(r"^LEAF_CELLS = (.*)$", (ROOT / "Makefile").read_text(), re.M)[0].split())
+    assert set(search_bench.EXTRACTED["every"]) == leaves
+
+
+def test_ci_runs_the_timing_deck_and_checks_its_cells():
+    makefile = (ROOT / "Makefile").read_text()
+    assert re.findall(r"^CI_SEARCH_DECK = (.*)$", makefile, re.M) == [search_bench.DECKS["timing"]]
+    assert re.findall(r"^CI_EXTRACTED = (.*)$", makefile, re.M)[0].split() == list(search_bench.EXTRACTED["timing"])
+
+
+@pytest.mark.parametrize("leaves", sorted(search_bench.DECKS))
+def test_deck_instantiates_exactly_its_extracted_leaf_cells_at_top_level(table, leaves):
+    deck = search_bench.search_deck(table, leaves).replace("\n+", " ")
+    instantiated = {line.split()[-1] for line in deck.splitlines() if line.startswith("x")}
+    assert instantiated & (set(search_bench.ANCHORS) | {"ml_sense"}) == set(search_bench.EXTRACTED[leaves])
 
 
 # The writes that load the table
@@ -325,3 +348,66 @@ def test_masked_column_matches_any_stored_cell():
     assert not table.matches(0, 0)
     assert table.matches(0, 0, mask=1)
     assert not table.matches(0, 0, mask=2)
+
+
+# The energy measure, on a stand-in that draws a known charge in each search from each supply
+
+# Each part's supply as the deck wires it to the macro's pins VDD, VDDML, VDDSL and VDDSENSE,
+# written out here so that two sources swapped in the bench fail the test.
+PART_SOURCES = {"control": "vsupply", "matchlines": "vsupply_ml", "searchlines": "vsupply_sl",
+                "sense": "vsupply_sense"}
+CHARGE_FC = {"vsupply": 3.0, "vsupply_ml": 5.0, "vsupply_sl": 7.0, "vsupply_sense": 11.0}
+PULSE_NS = (0.5, 0.6, 1.4, 1.5)
+
+
+def test_supplies_reach_the_macro_pins_in_order(table):
+    deck = search_bench.search_deck(table)
+    assert "+ supply supply_ml supply_sl supply_sense 0 tcam16x16\n" in deck
+    netlist = (ROOT / "xschem" / "tcam16x16.spice").read_text().replace("\n+", " ")
+    ports = netlist.split(".subckt tcam16x16", 1)[1].split("\n")[0]
+    assert ports.split()[-5:] == ["VDD", "VDDML", "VDDSL", "VDDSENSE", "VSS"]
+    for source in PART_SOURCES.values():
+        assert f"\n{source} {source[1:]} 0 {{vdd}}\n" in deck
+
+
+def charge_pulses(starts_ns, charge_fc):
+    """A current of one trapezoid after each start, each of charge_fc."""
+    flat = PULSE_NS[2] - PULSE_NS[1] + PULSE_NS[1] - PULSE_NS[0]
+    amps = charge_fc * 1e-15 / (flat * 1e-9)
+    points = [(0.0, 0.0)]
+    for start in starts_ns:
+        points += [(start + offset, amps if 0 < number < 3 else 0.0) for number, offset in enumerate(PULSE_NS)]
+    return "pwl(" + " ".join(f"{time:g}n {current:g}" for time, current in points) + ")"
+
+
+def test_energy_is_each_supply_charge_times_vdd_per_bit(tmp_path, table):
+    proof = search_bench.proof_cycles(table)
+    cycle_ns = 3.0
+    edges = [cycle.edge.ns + cycle.edge.cycles * cycle_ns for cycle in proof]
+
+    # Searches outside the energy window, one before it and four after, draw ten times as much.
+    inside = edges[:search_bench.ENERGY_KEYS]
+    outside = [edges[0] - 4.0] + edges[search_bench.ENERGY_KEYS:search_bench.ENERGY_KEYS + 4]
+    lines = ["synthetic supplies"]
+    for source, charge in CHARGE_FC.items():
+        node = source[1:]
+        lines += [f"{source} {node} 0 {VDD:g}",
+                  f"i{node} {node} 0 {charge_pulses(inside, charge)}",
+                  f"i{node}_outside {node} 0 {charge_pulses(outside, 10 * charge)}"]
+    names = ["energy_fj"] + [f"energy_{part}_fj" for part in PART_SOURCES]
+    deck = "\n".join([
+        *lines,
+        ".control",
+        f"tran 10p {edges[search_bench.ENERGY_KEYS + 4] + 2:g}n",
+        f"let cycle_ns = {cycle_ns:g}",
+        *search_bench.levels(),
+        *search_bench.energy_lines(proof),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    values = spice.measure(deck, tmp_path, names)
+
+    bits = search_bench.WORDS * search_bench.BITS
+    for part, source in PART_SOURCES.items():
+        assert values[f"energy_{part}_fj"] == pytest.approx(CHARGE_FC[source] * VDD / bits, rel=1e-3), part
+    assert values["energy_fj"] == pytest.approx(sum(CHARGE_FC.values()) * VDD / bits, rel=1e-3)
