@@ -52,12 +52,10 @@ HOLD = 0.25
 MINIMUM_HIGH = 0.4
 # The cycle proof, in the second run at the measured cycle: the energy searches
 # back to back, searches that alternate the proof word's full match and one-bit
-# miss, non-search cycles for IDLE_CYCLES x IDLE_PERIOD, then a one-bit miss and
-# a full match with CLK high at its minimum, the key of the second changing to a
-# miss again just after CLK falls.
+# miss, then a one-bit miss and a full match with CLK high at its minimum, the
+# key of the second changing to a miss again just after CLK falls. Under the
+# PMOS precharge no line creeps, so the proof has no idle stretch (finding C2).
 ALTERNATING_SEARCHES = 4
-IDLE_PERIOD = 100.0
-IDLE_CYCLES = 0
 # The proven cycle is the measured one times this
 CYCLE_GUARD = 1.1
 # A line counts as restored for the next search at this fraction of VDD.
@@ -210,9 +208,6 @@ def proof_cycles(table):
     for key in searches:
         cycles.append(Cycle(edge, Time(0, 0.5), key))
         edge = edge + Time(0, 1)
-    for _ in range(IDLE_CYCLES):
-        cycles.append(Cycle(edge, Time(IDLE_PERIOD / 2)))
-        edge = edge + IDLE_PERIOD
     cycles.append(Cycle(edge, Time(MINIMUM_HIGH), miss))
     edge = edge + Time(0, 1)
     cycles.append(Cycle(edge, Time(MINIMUM_HIGH), match, late_key=miss))

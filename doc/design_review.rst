@@ -19,7 +19,7 @@ Findings
      - A latched miss reads 1 at the next edge, because precharge drops the strobe and reopens the latch.
      - Blocks a requirement
      - A window latch that only a search's rising edge opens and SAE closes.
-     - In part. ``ml_sense`` has the window latch and ``control`` opens it only on a search's edge. The search bench reads every MATCH just before the next edge, after back-to-back searches and after 1 us of non-search cycles, with no wrong result at tt, ss and ff on the schematic (``signoff run signoff/tcam16x16.toml``, row ``search_match_errors``). Not built yet: the pattern bench reading MATCH after a write and a read. Pending row ``tcam16x16:spec:pattern``.
+     - In part. ``ml_sense`` has the window latch and ``control`` opens it only on a search's edge. The search bench reads every MATCH just before the next edge, after back-to-back searches and after the alternating full match and one-bit miss, with no wrong result at tt, ss and ff on the schematic (``signoff run signoff/tcam16x16.toml``, row ``search_match_errors``). Not built yet: the pattern bench reading MATCH after a write and a read. Pending row ``tcam16x16:spec:pattern``.
    * - R2
      - With the strobe timed by the replica alone, a weak stack gives a wrong MATCH and no delay to measure.
      - Blocks a requirement
@@ -126,7 +126,7 @@ A third reading, of the plan as changed for the second review, found three fault
    * - C2
      - After a long run of writes the replica has crept, SAE comes late and the next search's precharge phase is cut short.
      - The cycle proof adds an idle stretch, then a one-bit miss and a full match with CLK high at its minimum, and the match margin starts from the shortest precharge phase.
-     - The search bench's cycle proof: 1 us of non-search cycles, then the two short-clock searches at the measured cycle, with no wrong MATCH at tt, ss and ff on the schematic (rows ``search_match_errors`` and ``search_short_clock``). The margin bench's measured search follows a search whose replica started balanced and comes after the shortest precharge phase that its 3.5 ns period allows, and the full match kept at least 709 mV in scratch runs on the slice's schematic (Layout of the search path). Not built yet: the margin bench on the extracted slice. Pending row ``finding:C2``.
+     - The search bench's cycle proof ran 1 us of non-search cycles, then the two short-clock searches at the measured cycle, with no wrong MATCH at tt, ss and ff on the schematic (rows ``search_match_errors`` and ``search_short_clock``). Under the PMOS precharge no line creeps, so the proof no longer runs the idle stretch. With every leaf cell extracted the proof fails at ss (Layout of the search path, section Search figures after extraction). The margin bench's measured search follows a search whose replica started balanced and comes after the shortest precharge phase that its 3.5 ns period allows, and the full match kept at least 709 mV in scratch runs on the slice's schematic (Layout of the search path). Not built yet: the margin bench on the extracted slice. Pending row ``finding:C2``.
    * - C3
      - At -40 C the creep runs longer and ends higher, so levels recorded only at ss and 100 C start the line too low.
      - The balanced level is the DC operating point at every corner and crossing, and each sample starts from its own corner's levels.

@@ -212,6 +212,7 @@ NMOS precharge and the creep it brings.
   start of a matching word are therefore the same level. Findings C1 to C3 of
   the review of the changed plan came from the NMOS line's creep, which this
   design does not have. The benches still start every line from its balanced
-  level, and the cycle proof keeps the idle stretch that finding C2 asks for.
+  level. The cycle proof kept the idle stretch that finding C2 asked for until
+  the extracted runs made its cost count, and then dropped it.
 - The replica ratio no longer has to cover a difference in start levels, only
   mismatch and the capture path, so the architecture's 1.2 to 1.5 stands.

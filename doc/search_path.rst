@@ -137,9 +137,12 @@ latched 1, however fast its matchline is. Under the PMOS precharge the
 balanced level is VDD, the line's DC operating point with the precharge on and
 the search off. The second run repeats the eight energy
 searches back to back at the measured cycle, then alternates a full match and
-a one-bit miss on word 0, runs 1 us of non-search cycles, and ends with a
-one-bit miss and a full match with CLK high for 0.4 ns. The second of these
-has its key changed to the miss again just after CLK falls.
+a one-bit miss on word 0, and ends with a one-bit miss and a full match with
+CLK high for 0.4 ns. The second of these has its key changed to the miss again
+just after CLK falls. The proof once ran 1 us of non-search cycles before those
+two searches, for a replica that had crept (finding C2). Under the PMOS
+precharge no line creeps, so that stretch is gone, which also shortened the
+proof's transient by about 1 us.
 
 The table is written through the bitlines before the first search of each
 run, one word every 0.6 ns, rather than loaded with ``.ic``. We tried
