@@ -165,17 +165,17 @@ At the review of the search path's layout, the search bench was run again with e
      - Precharge waited for CLK falling, so with a 50 % clock the release and the restore had to fit in the low half, and the period was at least 4.31 ns whatever the search path did.
      - Blocks a requirement
      - The searchline drivers release at the end of SAE and precharge follows, and only the key and mask latches wait for CLK falling. Release and restore get budgets of their own.
-     - In part. The search bench prints release and restore, 646 and 1693 ps at ss with every leaf cell extracted (``make signoff``). Not built yet: the circuit change. Pending row ``finding:D2``.
+     - In part. The search bench prints release and restore, 646 and 1693 ps at ss with every leaf cell extracted (``signoff sim`` of ``search.sp`` at ss, the deck that ``make signoff`` runs). Not built yet: the circuit change. Pending row ``finding:D2``.
    * - D3
      - The first wiring budgets give a layout that passes every budget and still lands at 1.09 to 1.19 ns.
      - Misleads
      - Each budget is derived from its stage target. Where wiring alone cannot reach a target, the circuit is changed on the schematic first, and control's paths get budgets in picoseconds.
-     - In part. The search bench prints each stage with every leaf cell extracted (``make signoff``). Not built yet: the budget file and its check. Pending row ``finding:D3``.
+     - In part. The search bench prints each stage with every leaf cell extracted, 325, 264, 421, 159, 123 and 149 ps at ss (``signoff sim`` of ``search.sp`` at ss). Not built yet: the budget file and its check. Pending row ``finding:D3``.
    * - D4
      - The energy gap is about twice what the plan stated, and only the footer of lever 5 reaches 25 fJ, yet the plan closed the delay first.
      - Blocks a requirement
      - Every lever carries its expected saving, and the energy scheme is chosen on a one-word study of the footer before the cells are redrawn for delay.
-     - In part. The energy by part with every leaf cell extracted, 37.65 fJ per bit at tt (``make signoff``). Not built yet: the energy by net and the footer study. Pending row ``finding:D4``.
+     - In part. The energy by part with every leaf cell extracted, 37.65 fJ per bit at tt (``signoff sim`` of ``search.sp`` at tt). Not built yet: the energy by net and the footer study. Pending row ``finding:D4``.
    * - D5
      - The 120 margin samples and the three search corners cannot fit CI's 120 CPU-minutes with an extracted deck at a small factor of the schematic's cost.
      - Blocks a requirement

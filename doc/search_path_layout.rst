@@ -110,43 +110,505 @@ DRC-only runs outside CI: three abutting ``sl_driver`` cells, a
 below, a ``tcam_cell`` with a ``replica_load`` on its right, and a 3 x 3 block
 of mixed array cells with mirrored rows. All were clean in KLayout and Magic.
 
-The search bench with the periphery extracted
-----------------------------------------------
+The search bench on the extracted leaf cells
+--------------------------------------------
 
-Once a leaf cell has a layout, ``signoff run`` simulates the array's
-schematic with that cell's extracted netlist in place of its schematic. The
-search bench therefore now runs with ``control``, ``sl_driver``, ``ml_sense``
-and the dummy cells extracted with resistance and capacitance, while
-``tcam_cell`` still comes from its schematic. That moved its figures
-(``.ci/run`` on a clean clone of this change).
+Until ``tcam16x16`` has a layout of its own, the search bench simulates the
+array's schematic and takes each laid-out leaf cell from its extraction. For
+each corner, sign-off writes the cells into one ``cells.spice`` in a fixed
+order. The extraction of every laid-out cell that the deck instantiates at its
+top level comes first, and then the schematic of every cell without a layout,
+with all the subcircuits it calls. The array's schematic calls every leaf cell,
+so a leaf cell that the deck instantiates is defined twice in that file.
+ngspice keeps the first definition of a subcircuit and ignores a later one
+with a warning ("redefinition of .subckt ..., ignored"), so the extraction is
+what runs. A leaf cell that the deck does not instantiate has only its
+schematic's definition.
 
-.. list-table:: Search bench at ss before and after the periphery's extraction
+Our mechanism rests on that rule of ngspice. Each deck holds one idle copy of
+every leaf cell that it takes from its extraction, named ``xanchor_<cell>``,
+on a supply of its own that no figure reads, with its inputs tied so that it
+never switches. The trip copy of ``ml_sense`` serves for the sense stage.
+Before this change the deck instantiated only that trip copy, so the figures
+we recorded "with the periphery extracted" took only ``ml_sense`` from its
+extraction (design review, finding E1).
+
+``hadal_tiles/definitions.py`` reads the files that a sign-off run assembles,
+in order, and fails when the first definition of a leaf cell in any corner's
+``cells.spice`` is not that cell's own extraction. ``make`` runs it after each
+sign-off run of ``tcam16x16``, on every laid-out cell for ``make signoff`` and
+on the deck's own cells for ``make test``. One of its tests runs ngspice on a
+netlist that defines a subcircuit twice and checks that the first definition
+is the one simulated, so a later ngspice that changed the rule would fail it.
+
+The search bench comes in three decks, all written by
+``benches/search_bench.py`` from the same table, keys and clock. They differ
+only in their idle copies and their title lines.
+
+.. list-table:: Search decks
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 22 38 40
 
-   * - Figure
-     - All schematic
-     - Periphery extracted
-   * - delay at ss (ns)
+   * - Deck
+     - Leaf cells taken from their extraction
+     - Run by
+   * - ``search.sp``
+     - All seven: ``tcam_cell``, ``dummy_cell``, ``replica_cell``,
+       ``replica_load``, ``ml_sense``, ``sl_driver`` and ``control``
+     - ``make signoff``, outside CI
+   * - ``search_periphery.sp``
+     - ``ml_sense``, ``sl_driver``, ``control`` and ``replica_load``
+     - By hand, ``make signoff-tcam16x16 SEARCH_DECK=search_periphery.sp``
+   * - ``search_timing.sp``
+     - ``ml_sense``, ``control`` and ``replica_load``
+     - ``make test`` and CI
+
+CI runs the timing deck because a corner of ``search.sp`` takes about
+95 CPU-minutes at tt and ss, which does not fit CI's 60 minutes on two cores
+(section `Simulation cost`_). In CI's figures ``tcam_cell``, ``dummy_cell``,
+``replica_cell`` and ``sl_driver`` therefore come from the array's schematic.
+
+Search figures after extraction
+-------------------------------
+
+The first table gives the search bench at ss with each set of cells taken
+from its extraction. Each column is one run of the same bench, all but the
+second at this change. The schematic's column is ``signoff sim
+signoff/tcam16x16.toml search --schematic --corner ss``, the timing deck's is
+from ``.ci/run`` on a clean clone, and the last two are ``signoff sim
+... -D search_deck=DECK --corner ss`` of the periphery and full decks. The
+second column is CI's run of the change before this one, whose deck took only
+``ml_sense`` from its extraction.
+
+.. list-table:: Search bench at ss by the leaf cells taken from their extraction
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Figure at ss
+     - Schematic
+     - ``ml_sense``, previous CI
+     - Timing deck, CI
+     - Periphery deck
+     - Full deck
+   * - delay (ns)
      - 0.880
      - 1.007
-   * - cycle at ss (ns)
-     - 3.07
-     - 3.20
-   * - energy at tt (fJ per bit)
-     - 22.07
-     - 23.96
+     - 1.127
+     - 1.188
+     - 1.445
+   * - enable stage (ps)
+     - 204
+     - 204
+     - 293
+     - 320
+     - 325
+   * - searchline stage (ps)
+     - 161
+     - 161
+     - 174
+     - 213
+     - 264
+   * - matchline stage (ps)
+     - 184
+     - 199
+     - 199
+     - 202
+     - 421
+   * - sense stage (ps)
+     - 127
+     - 85
+     - 86
+     - 85
+     - 159
+   * - latch stage (ps)
+     - 79
+     - 213
+     - 228
+     - 220
+     - 123
+   * - output stage (ps)
+     - 122
+     - 143
+     - 143
+     - 144
+     - 149
+   * - release (ps)
+     - 425
+     - not recorded
+     - 613
+     - 647
+     - 646
+   * - restore (ps)
+     - 971
+     - not recorded
+     - 1440
+     - 1511
+     - 1693
+   * - cycle (ns)
+     - 3.07, proven
+     - 3.20, proven
+     - 4.52, proven
+     - 4.75 measured, proof failed
+     - 5.15 measured, proof failed
+   * - wrong MATCH results
+     - 0
+     - 0
+     - 0
+     - 11
+     - 12
+   * - short-clock errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - match margin (mV)
+     - 775
+     - 781
+     - 777
+     - 777
+     - 807
+   * - miss margin (mV)
+     - 630
+     - 602
+     - 779
+     - 780
+     - 714
+   * - capture slack (ps)
+     - 219
+     - 113
+     - 360
+     - 372
+     - 437
+   * - energy at ss (fJ per bit)
+     - 18.11
+     - 19.49
+     - 20.94
+     - 25.42
+     - 33.41
 
-At ss the sense stage and the window latch together take 298 ps, against
-206 ps before, the matchline stage 199 ps against 184 ps, and MATCH into
-10 fF 143 ps against 122 ps. The enable and searchline stages did not move.
-Adding the extracted cell's 230 ps penalty on the matchline and searchlines
-that we estimated before (0.880 ns on the schematic against about 1.11 ns
-expected after extraction, in Compare width and search energy) gives about
-1.24 ns, over the 1.2 ns limit. The latch's extracted wiring is where we look
-first. The capture slack, from word 8's latch to the strobe, is now 32 ps at
-ff, 61 ps at tt and 113 ps at ss, which the margin bench on the extracted slice
-must confirm before the replica ratio can stay.
+The second table gives the full deck, ``search.sp`` with every leaf cell
+extracted, at the three corners beside the schematic (``signoff sim ...
+--corner C`` and ``--schematic --corner C`` at this change). The energy row is
+judged at tt and the cycle at ss, but the bench prints every figure at every
+corner.
+
+.. list-table:: Full deck against the schematic at each corner
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - ss, schematic
+     - ss, extracted
+     - ff, schematic
+     - ff, extracted
+   * - delay (ns)
+     - 0.595
+     - 0.989
+     - 0.880
+     - 1.445
+     - 0.416
+     - not finished
+   * - stages: enable, searchline, matchline, sense, latch, output (ps)
+     - 146, 112, 124, 90, 43, 77
+     - 228, 190, 293, 105, 79, 92
+     - 204, 161, 184, 127, 79, 122
+     - 325, 264, 421, 159, 123, 149
+     - 110, 82, 88, 59, 25, 49
+     - not finished
+   * - release, restore (ps)
+     - 316, 686
+     - 483, 1192
+     - 425, 971
+     - 646, 1693
+     - 232, 512
+     - not finished
+   * - cycle (ns)
+     - 2.20, proven
+     - 3.68, proven
+     - 3.07, proven
+     - 5.15 measured, proof failed
+     - 1.64, proven
+     - not finished
+   * - wrong MATCH results
+     - 0
+     - 0
+     - 0
+     - 12
+     - 0
+     - not finished
+   * - short-clock errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - not finished
+   * - match, miss margin (mV)
+     - 933, 675
+     - 967, 755
+     - 775, 630
+     - 807, 714
+     - 1073, 724
+     - not finished
+   * - capture slack (ps)
+     - 146
+     - 281
+     - 219
+     - 437
+     - 99
+     - not finished
+   * - energy (fJ per bit)
+     - 22.07
+     - 37.65
+     - 18.11
+     - 33.41
+     - 25.96
+     - not finished
+   * - of which matchlines, searchlines, sense, control and latches
+     - 8.47, 5.03, 0.85, 7.72
+     - 14.03, 10.00, 1.01, 12.61
+     - 7.12, 3.99, 0.75, 6.25
+     - 12.14, 9.74, 0.83, 10.70
+     - 9.55, 6.17, 1.03, 9.21
+     - not finished
+   * - CPU time of the run (s)
+     - 376
+     - 5777
+     - 335
+     - 5562
+     - 496
+     - not finished
+
+At ss the full deck measured a cycle of 5.15 ns, and the proof at that
+period gave 12 wrong MATCH results. The bench therefore prints its own period
+of 5 ns as the cycle, which fails the row, and ``match_errors`` at ss counts
+the 12. The periphery deck fails the same way, with 11 wrong results at
+4.75 ns, while the timing deck's proof at 4.52 ns holds. The proof's failures
+therefore need the searchline drivers' extraction. CI's timing deck fails
+``search_cycle`` at ss on its measured figure, over the 4 ns limit, but not on
+its proof. The failing proof shows only in ``make signoff`` for now.
+
+Almost all of the loss is wiring capacitance inside our own cells. With every
+leaf cell extracted, the matchline stage at ss grows from 184 ps on the
+schematic to 421 ps. ``tcam_cell``'s matchline carries 1.66 fF of wiring per
+cell, 1.03 fF of it to VSS, from the sum of the capacitors on ML's pieces in
+its extraction. The enable stage grows from 204 to 325 ps, and the release
+and the restore from 425 and 971 ps to 646 and 1693 ps. With a 50 % clock
+those two alone ask for a period of twice their sum, 4.68 ns, before the
+bench's 10 % guard. The energy at tt rises from 22.07 to
+37.65 fJ per bit, and every part grows, the matchlines from 8.47 to 14.03 fJ
+and ``control`` with the window latches from 7.72 to 12.61 fJ. The issues
+that follow choose the energy scheme and then redraw the cells against
+per-net budgets.
+
+Simulation cost
+---------------
+
+We measured each lever on the same deck and corner as its baseline, one
+ngspice thread each, with ``/usr/bin/time`` around ``signoff sim``, or around
+ngspice in a copy of a sign-off run folder with one line changed. Up to five
+runs shared the machine, so CPU time is the figure to compare, not wall time.
+
+.. list-table:: Levers, each against its baseline on the same deck and corner
+   :header-rows: 1
+   :widths: 20 17 17 17 17 12
+
+   * - Lever
+     - Deck and corner
+     - Baseline, CPU and peak memory
+     - With the lever
+     - Figures moved
+     - Taken
+   * - Proof without the 1 us idle stretch
+     - Periphery, tt
+     - 1818 s, 4.70 GB
+     - 1388 s, 4.70 GB
+     - None, every printed figure equal
+     - Yes
+   * - Fixed gmin ladder, ``gminsteps=10``
+     - Timing, ff
+     - 1238 s, 4.54 GB
+     - 969 s, 4.54 GB
+     - Delay 0.12 % longer, energy 0.05 % higher, miss margin 0.7 mV lower
+     - Yes
+   * - KLU, ``.options klu``
+     - Full, tt
+     - 5777 s, 4.77 GB
+     - Stopped at the first time point after 523 s, 4.82 GB
+     - No figure printed
+     - No
+   * - KLU, ``.options klu``
+     - Timing, ss
+     - 680 s, 4.54 GB
+     - Operating point not found after 1155 s, when we stopped it
+     - No figure printed
+     - No
+   * - KLU, ``.options klu``
+     - Periphery, ss
+     - First transient done in about 900 s
+     - First transient not done after 1200 s, when we stopped it
+     - No figure printed
+     - No
+   * - Reduction of the resistor networks
+     - Periphery, tt
+     - 1388 s, 4.70 GB
+     - 1267 s, 4.70 GB
+     - Delay 0.13 % shorter, energy 0.11 % higher
+     - No
+   * - Fewer cells extracted, the timing deck
+     - ss
+     - Full deck, 5562 s, 4.77 GB
+     - 680 s, 4.54 GB
+     - Every figure (first table)
+     - In CI only
+
+Dropping the proof's idle stretch saved a quarter of the periphery deck's run
+at tt and moved no printed figure, since under the PMOS precharge nothing
+happens on the lines in those cycles. It is taken, and the proof's transient
+is now about 60 ns long at tt instead of 1.06 us.
+
+At ff the operating point fails direct Newton iteration. ngspice's default
+then tries dynamic gmin stepping, which spent 213 s on the timing deck before
+it failed, and true gmin stepping found the point in 28 s more. Before the
+second transient the two took 86 and 18 s. With ``gminsteps=10`` the fixed
+ladder fails in 14 s and source stepping finds the point in 25 s, and in 14
+and 16 s before the second transient. The run took 969 s against 1238 s.
+The figures moved by 0.12 % at most. We take that to be the two paths ending
+at slightly different points, each converged only to ngspice's relative
+tolerance of 0.1 %, but we have not shown it. At tt
+and ss direct Newton iteration converges, so the option does nothing there,
+and the cell bench printed the same figures with it. It is taken, through
+sign-off's own ``[spice]`` options.
+
+Where KLU fails, it fails in the operating point. On the full deck at
+tt, dynamic gmin stepping failed under KLU, and true gmin stepping ended on a
+solution with 8967 nodes between the rails, against 1290 under ngspice's
+default sparse solver on the same deck. There, the sense node of
+``control``'s idle copy sat at 0.87 V and the supply drew 7.3 mA, and the
+first time step failed at ``control``'s PRE_N ("Timestep too small ... trouble
+with node xdut.xcontrol.pre_n__label4xt5"). On the periphery deck at ss the
+operating point converged only by source stepping, to the same point as the
+default solver's, and the transient then ran slower than under the default
+solver. On the timing deck at ss, which CI runs, dynamic gmin, true gmin and
+source stepping all failed, and ngspice's transient operating point had not
+ended after 1155 s, when we stopped it. The default solver runs the whole
+corner in 680 s. We have not found why KLU misses the operating point that
+the default solver finds. The schematic is where KLU gains, 366 s against
+597 s in the review run, so it stays out until our cells' resistor networks
+are budgeted.
+
+The reduction in ``hadal_tiles/reduction.py`` joins the ends of resistors
+under 1 ohm and leaves out resistors of 1 Mohm or more that the rest of the
+network shunts to within 0.1 %. Our extracted cells hold few of either. In
+the periphery deck it joined 40 resistors and left out 134 of 3008, and the
+run took 1267 s against 1388 s, 9 % less. Delay moved by 0.13 % and energy
+by 0.11 %, well inside the 2 % that the architecture allows. Sign-off could
+take it through a cell's ``extracted`` path, fed from ``signoff extract``.
+We have not taken it, because 9 % does not change what fits in CI, while it
+would make sign-off judge our netlist in place of Magic's. The resistors that
+cost the time are the pieces of 100 ohm to 100 kohm, 145 of the 193 in each
+``tcam_cell``, which do matter. The per-net budgets will cut those in the
+layout.
+
+The second transient holds the energy searches, the cycle proof and the
+short-clock searches. Energy is judged at tt, and the cycle and the short
+clock at ss, but ``search_match_errors`` is judged at every corner and counts
+the energy searches and the proof too. Running the second transient only at
+tt and ss would drop those searches from the row at ff, so we did not try it.
+Leaving out only the energy's measure lines at ss and ff saves no simulated
+time, and we did not measure it. For the same reason the bench cannot be
+split so that the compare-stack fault re-runs only a short delay deck. The
+specification names the delay, cycle and energy figures all as the search
+bench's, and sign-off runs the whole bench for the fault at each corner.
+
+The review's merged networks, each cell's resistors shorted, took about
+17 CPU-minutes a corner, but the delay came out 9 to 12 % short. Like any
+reduction that fails the 2 % test, it can help design work and cannot stand
+in for sign-off.
+
+What remains is to simulate fewer extracted cells in CI. The timing deck
+takes ``control``, ``replica_load`` and ``ml_sense`` from their extraction,
+which gives every stage of ``control``'s enable, release and restore, the
+sense stage and the capture slack as extracted, and takes 680 s at ss
+against the full deck's 5562 s. The searchline drivers cost about 13 CPU-
+minutes a corner and the array's cells about 70 more, so they stay out of CI.
+
+The next table gives the CPU time of every sign-off item of ``tcam16x16``
+against the architecture's budget. The timing deck's corners are hand runs of
+copies of CI's run folders, with the gmin option at ff. The install, build, unit test and primitives times are CI's own
+(``.ci/run`` on a clean clone of the change before the gmin option), and the
+DRC, LVS, extraction, cell bench and rebuilt times come from ``signoff run -j 1
+--only ITEM signoff/tcam16x16.toml`` under ``/usr/bin/time``.
+
+.. list-table:: CPU time of each sign-off item against the budget
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Item
+     - Runs
+     - CPU time
+     - Budget (CPU-min)
+   * - Install, build and unit tests
+     - 1
+     - 102 s
+     - 4
+   * - Primitives sign-off
+     - 1
+     - 9 s
+     - 2
+   * - DRC, LVS and extraction of the seven leaf cells
+     - 1
+     - 8, 5 and 9 s
+     - 12
+   * - Committed files rebuilt, lock
+     - 1
+     - 1 s and about 1 s
+     - Not budgeted
+   * - Cell bench at tt, ss and ff
+     - 3
+     - 81, 66 and 84 s
+     - Not budgeted
+   * - Search bench on the timing deck, tt, ss and ff (CI)
+     - 3
+     - 746, 680 and 969 s, 40 CPU-min
+     - 15
+   * - Compare-stack fault on the timing deck, tt, ss and ff (CI)
+     - 3
+     - About 2345 s, 39 CPU-min, from CI's total less the other items
+     - 9
+   * - Search bench on the full deck, tt, ss and ff (``make signoff``)
+     - 3
+     - 5777, 5562, ff not finished
+     - 15
+   * - Margin bench on the extracted slice
+     - 120
+     - Not built. About 685 s a sample from the nominal run above, 1,370
+       CPU-min in all
+     - 40
+   * - Budget check, pattern bench, leakage, fidelity, opened-via fault
+     - None yet
+     - Not built
+     - 21
+
+CI on a clean clone of the change before the gmin option took 64 minutes on
+two jobs, 62 of them in the sign-off run of ``tcam16x16``, which used
+5263 CPU-seconds (``.ci/run``, with up to four of our other ngspice runs on
+the machine). Sign-off runs the three search corners first and the fault's
+three after them, and with two jobs tt and ss run together and ff then runs
+alone, so each set takes about as long as ss and ff in turn. The gmin option
+takes about 270 s from each ff run, which lies on that path twice.
+
+The full deck does not fit. Its three corners and the fault's three take
+at least 380 CPU-minutes from tt and ss alone, over three hours on two cores, and the
+margin bench's 120 extracted samples would add about 1,370 CPU-minutes more.
+The levers measured here take a quarter at most, where a factor of about 20
+is missing. The rest has to come from the layouts, with fewer and larger
+pieces of wiring under the per-net budgets. Until then CI runs the timing
+deck and ``make signoff`` runs the full deck, and the pending rows say which
+cells each figure took from its extraction.
 
 Wire primitives
 ---------------
@@ -359,3 +821,5 @@ Each of these stands in ``signoff/pending``.
   ``margin_errors`` row and the slice's own extracted search delay at ss.
 * The crossings on the extracted slice.
 * The budget report of the shielded wire (design review R5).
+* The search bench with every leaf cell extracted in CI, which needs about a
+  twentieth of its present cost (design review D5).
