@@ -164,7 +164,7 @@ only in their idle copies and their title lines.
      - ``make test`` and CI
 
 CI runs the timing deck because a corner of ``search.sp`` takes about
-95 CPU-minutes at tt and ss, which does not fit CI's 60 minutes on two cores
+95 CPU-minutes at tt and ss and 163 at ff, which does not fit CI's 60 minutes on two cores
 (section `Simulation cost`_). In CI's figures ``tcam_cell``, ``dummy_cell``,
 ``replica_cell`` and ``sl_driver`` therefore come from the array's schematic.
 
@@ -310,77 +310,77 @@ corner.
      - 0.880
      - 1.445
      - 0.416
-     - not finished
+     - 0.710
    * - stages: enable, searchline, matchline, sense, latch, output (ps)
      - 146, 112, 124, 90, 43, 77
      - 228, 190, 293, 105, 79, 92
      - 204, 161, 184, 127, 79, 122
      - 325, 264, 421, 159, 123, 149
      - 110, 82, 88, 59, 25, 49
-     - not finished
+     - 174, 144, 213, 59, 60, 58
    * - release, restore (ps)
      - 316, 686
      - 483, 1192
      - 425, 971
      - 646, 1693
      - 232, 512
-     - not finished
+     - 375, 895
    * - cycle (ns)
      - 2.20, proven
      - 3.68, proven
      - 3.07, proven
      - 5.15 measured, proof failed
      - 1.64, proven
-     - not finished
+     - 2.80, proven
    * - wrong MATCH results
      - 0
      - 0
      - 0
      - 12
      - 0
-     - not finished
+     - 0
    * - short-clock errors
      - 0
      - 0
      - 0
      - 0
      - 0
-     - not finished
+     - 0
    * - match, miss margin (mV)
      - 933, 675
      - 967, 755
      - 775, 630
      - 807, 714
      - 1073, 724
-     - not finished
+     - 1111, 811
    * - capture slack (ps)
      - 146
      - 281
      - 219
      - 437
      - 99
-     - not finished
+     - 189
    * - energy (fJ per bit)
      - 22.07
      - 37.65
      - 18.11
      - 33.41
      - 25.96
-     - not finished
+     - 45.57
    * - of which matchlines, searchlines, sense, control and latches
      - 8.47, 5.03, 0.85, 7.72
      - 14.03, 10.00, 1.01, 12.61
      - 7.12, 3.99, 0.75, 6.25
      - 12.14, 9.74, 0.83, 10.70
      - 9.55, 6.17, 1.03, 9.21
-     - not finished
+     - 16.62, 12.78, 1.25, 14.92
    * - CPU time of the run (s)
      - 376
      - 5777
      - 335
      - 5562
      - 496
-     - not finished
+     - 9791
 
 At ss the full deck measured a cycle of 5.15 ns, and the proof at that
 period gave 12 wrong MATCH results. The bench therefore prints its own period
@@ -581,7 +581,7 @@ DRC, LVS, extraction, cell bench and rebuilt times come from ``signoff run -j 1
      - 9
    * - Search bench on the full deck, tt, ss and ff (``make signoff``)
      - 3
-     - 5777, 5562, ff not finished
+     - 5777, 5562 and 9791 s, without the gmin option at ff
      - 15
    * - Margin bench on the extracted slice
      - 120
@@ -599,13 +599,19 @@ two jobs, 62 of them in the sign-off run of ``tcam16x16``, which used
 the machine). Sign-off runs the three search corners first and the fault's
 three after them, and with two jobs tt and ss run together and ff then runs
 alone, so each set takes about as long as ss and ff in turn. The gmin option
-takes about 270 s from each ff run, which lies on that path twice.
+takes about 270 s from each ff run, which lies on that path twice. From
+that run's 3727 s, less twice the 269 s that the option saved in the hand
+runs at ff, the sign-off run should take about 53 minutes on two jobs, and CI
+about 55 with the 107 s of install, build and unit tests before it. That is inside
+60 minutes, with little to spare. CI on a clean clone with the option took
+33 minutes on three jobs, 1849 s of them in the sign-off run of
+``tcam16x16``, and 4999 CPU-seconds in all.
 
 The full deck does not fit. Its three corners and the fault's three take
-at least 380 CPU-minutes from tt and ss alone, over three hours on two cores, and the
-margin bench's 120 extracted samples would add about 1,370 CPU-minutes more.
-The levers measured here take a quarter at most, where a factor of about 20
-is missing. The rest has to come from the layouts, with fewer and larger
+about 700 CPU-minutes, nearly six hours on two cores, and the margin bench's
+120 extracted samples would add about 1,370 CPU-minutes more. The levers
+measured here take a quarter at most, where the budget of 24 CPU-minutes for
+the search bench and the fault asks for a factor of about 30. The rest has to come from the layouts, with fewer and larger
 pieces of wiring under the per-net budgets. Until then CI runs the timing
 deck and ``make signoff`` runs the full deck, and the pending rows say which
 cells each figure took from its extraction.
@@ -787,6 +793,55 @@ and gave no wrong MATCH.
 The miss margin is least at the fast, hot crossing, where the replica's
 strobe comes soonest after the miss, and it stays well above 150 mV.
 
+We also ran CI's timing deck of the search bench once at each crossing,
+``signoff sim -D search_deck=search_timing.sp --corner ss --at temp=-40`` and
+``... --corner ff --at temp=100 --at vdd=1.62``, with ``control``,
+``replica_load`` and ``ml_sense`` from their extraction and the gmin option.
+Both converged and gave no wrong MATCH.
+
+.. list-table:: Timing deck of the search bench at the crossings, beside its ss corner
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss, 1.62 V, 100 C (CI)
+     - ss, 1.62 V, -40 C
+     - ff, 1.62 V, 100 C
+   * - delay (ns)
+     - 1.127
+     - 1.172
+     - 0.787
+   * - stages (ps)
+     - 293, 174, 199, 86, 228, 143
+     - 281, 171, 184, 151, 236, 142
+     - 216, 129, 145, 44, 155, 95
+   * - release, restore (ps)
+     - 613, 1440
+     - 720, 1516
+     - 469, 1006
+   * - cycle (ns)
+     - 4.52, proven
+     - 4.92, proven
+     - 3.25, proven
+   * - wrong MATCH results, short-clock errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - match, miss margin (mV)
+     - 777, 779
+     - 885, 772
+     - 781, 757
+   * - energy (fJ per bit)
+     - 20.94
+     - 19.89
+     - 21.58
+
+The slow, cold crossing is slower than the ss corner itself, by 45 ps in the
+delay and 0.40 ns in the cycle, mostly in the sense stage and the release.
+The specification judges only its three corners, so no row fails there, but
+the delay and the cycle have to be closed at this crossing too, and the
+pending list holds it as ``crossing:search_ss_cold``.
+
 Cost
 ----
 
@@ -822,4 +877,4 @@ Each of these stands in ``signoff/pending``.
 * The crossings on the extracted slice.
 * The budget report of the shielded wire (design review R5).
 * The search bench with every leaf cell extracted in CI, which needs about a
-  twentieth of its present cost (design review D5).
+  thirtieth of its present cost (design review D5).
