@@ -9,7 +9,8 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = tcam_cell dummy_cell replica_cell replica_load ml_sense sl_driver control
 PRIMITIVE_TESTS = via_stack_test nfet4_test pfet4_test shielded_wire_test differential_route_test
 LEAF_CELLS = tcam_cell dummy_cell replica_cell replica_load ml_sense sl_driver control
-LAYOUTS = $(PRIMITIVE_TESTS) $(LEAF_CELLS)
+TILED = tcam_slice
+LAYOUTS = $(PRIMITIVE_TESTS) $(LEAF_CELLS) $(TILED)
 ARRAYS = tcam16x16 tcam_slice
 NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
 SEARCH_DECKS = search.sp search_periphery.sp search_timing.sp
@@ -52,6 +53,7 @@ build/gds/%.gds: $(GENERATORS)
 	$(PYTHON) -m hadal_tiles.build build/gds $*
 
 $(LEAF_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/netlist/%.spice
+$(TILED:%=build/gds/%.gds): $(SCHEMATICS:%=build/netlist/%.spice)
 
 # CI's search deck takes only control, the replica load and the sense stage from
 # their extraction, since a corner with the searchline drivers or the array's

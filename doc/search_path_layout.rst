@@ -10,9 +10,11 @@ and capacitance as a cell of ``signoff/tcam16x16.toml``. The two wire
 primitives that the tiler will draw the matchlines and searchline pairs with
 are in ``hadal_tiles/primitives.py``.
 
-The tiler is not built yet, so ``tcam_slice`` has a schematic but no layout,
-and the margin bench has run only on that schematic, outside CI. Section
-`What is not built yet`_ lists what remains of the issue.
+The tiler in ``hadal_tiles/tiler.py`` places these cells into an array and
+wires them, and it draws ``tcam_slice``, which passes DRC, LVS with pins and
+sizes, and extraction with resistance and capacitance. The margin bench has
+run on the slice's schematic and, nominally, on its extraction, outside CI.
+Section `What is not built yet`_ lists what remains.
 
 Floorplan
 ---------
@@ -648,6 +650,85 @@ drops and stubs. The design review's estimate for the first was about 25 fF.
 The budget report that holds an estimate of these against the extraction is
 not built yet.
 
+The tiler
+---------
+
+``tcam_array(layout, name, words, bits)`` draws an array of any even number
+of words and any number of bits, each word with its sense stage, under the
+replica word, with the searchline drivers, the replica column and control.
+The same code will draw ``tcam16x16``. The slice is ``tcam_array`` at 2
+words and 16 bits. The tiler reads every position it needs from the ports
+that the leaf generators return, and it works in named steps: place the
+cells, route the searchlines, the enables, the sense buses and the replica's
+nets, tie the replica column, route the supplies and label the ports.
+
+.. list-table:: What the tiler draws
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - How it is drawn
+   * - Rows
+     - Words from the bottom up, the replica word on top. Every other row is
+       mirrored in y and placed by its top edge, so that the rows of each
+       pair meet at their VSS rails and their n-wells face each other across
+       their VDD rails. The tiler draws only an even number of words, which
+       leaves the replica word unmirrored.
+   * - Matchlines
+     - The cells' own met3 matchline and its two VSS shields, joined by
+       abutment along the word. Every cell ties both shields to VSS through
+       its two ground straps, so each word's shields are tied at both ends
+       and in every cell. We lay no shielded wire over them: the primitive's
+       tie stacks would overlap each cell's own via2 cuts into cuts of an
+       illegal size, and the cells' run is already the shielded wire.
+   * - Searchlines
+     - Each driver stands under its column, mirrored in x so that its SLB
+       leaves on the left of its SL as in the cell. The pair rises 3.7 um on
+       met2 by the differential route at the driver's pitch of 2.58 um, and
+       then both wires step in by the same 0.86 um to the cell's pitch, so
+       the two lengths are equal. The tiler raises ``LayoutError`` if they
+       differ by more than a grid step.
+   * - Control
+     - Below the sense column and right of the drivers. LE, SLEN and LE_N
+       run through a 3.2 um channel on met2 to the drivers' met1 lines.
+       PRE_N, WIN and WIN_N rise from control's top edge on met3 tracks to
+       the sense column's met2 buses, and the PRE_N bus runs on into the
+       replica load's row to its pad.
+   * - Replica nets
+     - RML drops on met4 from the replica load's matchline via to control's
+       RML pad. The replica column's SLB is taken from its driver's output
+       along the drivers' top edge on met3 to control's RSL pad. The replica
+       column's bitlines are tied to VDD above the array, its driver's key
+       and mask to VSS, and the replica word's wordline to VSS at the
+       array's left edge.
+   * - Supplies
+     - Every row's rails and the drivers' rails run out to two met4 straps,
+       VDD and VSS, at the array's left edge. Control's bottom supply pads
+       reach the same straps on met3 lines under control, and VDDML takes
+       VDD from control's top VDD pad. Nothing is strapped on met4 over the
+       cells yet.
+
+The slice has one VDD, as its schematic has. The macro's schematic gives the
+matchline precharge, the drivers' output stages and the sense stages
+supplies of their own, and the tiler does not draw those apart yet. The sense
+stages' VDD rails abut the array's, so the macro will need a break in them
+(``cell:tcam16x16`` in the pending list).
+
+.. list-table:: The slice's layout (``signoff run signoff/tcam16x16.toml --only drc,lvs,pex``)
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Bounding box
+     - 147.87 x 36.94 um, 5462.3 um2
+   * - DRC
+     - No violation in KLayout's deck or Magic's full rules
+   * - LVS
+     - 1511 devices and 108 ports match, with sizes
+   * - Extraction
+     - 1207 fF and 31,838 resistors of wiring
+
 The slice's schematic
 ---------------------
 
@@ -757,6 +838,109 @@ to the strobe, is the figure that a smaller replica ratio would use up first,
 and it is smallest at ff. We keep the replica load at 18 stacks, about 1.3
 times a word's matchline by the hand sum and 1.5 counted by stacks, until the
 40 samples run on the extracted slice.
+
+Margin bench on the extracted slice
+-----------------------------------
+
+With the slice laid out, ``signoff sim`` takes its extraction, with
+resistance and capacitance, in place of its schematic. Two changes to the
+deck came first, each measured on the same run.
+
+.. list-table:: Changes to the margin deck for the extracted slice
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Change
+     - Before
+     - After
+   * - Solver
+     - With ngspice's default solver the first operating point of the
+       extracted slice at ss had not finished after 24 CPU-minutes, and we
+       stopped it.
+     - With ``.option klu`` the same point took 16 s. KLU falls back to gmin
+       stepping at every DC point of the trip sweep, on the schematic too,
+       which costs about 23 CPU-seconds a point on the extracted slice.
+   * - Trip sweep
+     - 50 mV steps from 0.5 to 1.5 V, then 5 mV steps around each word's
+       crossing, 63 DC points.
+     - The 50 mV sweep alone, 21 points. Its interpolated crossing came
+       within 0.3 mV of the 5 mV sweep's on the slice's schematic at tt, ss
+       and ff (0.21, 0.06 and 0.27 mV).
+
+These are nominal runs outside CI, ``signoff sim signoff/tcam16x16.toml
+margin --corner C --samples 0`` with the margin bench added to a scratch copy
+of the configuration, one ngspice thread each. The schematic's figures are
+from the deck before the two changes, run with ``--schematic``.
+
+.. list-table:: Margin bench, nominal, on the slice's schematic and its extraction
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt sch / ext
+     - ss sch / ext
+     - ff sch
+     - CPU (s), ext
+   * - match_mv
+     - 946 / 939
+     - 768 / 677
+     - 1097
+     -
+   * - miss_mv
+     - 698 / 810
+     - 650 / 750
+     - 747
+     -
+   * - delay_ns
+     - 0.554 / 0.907
+     - 0.824 / 1.331
+     - 0.384
+     -
+   * - capture slack (ps)
+     - 149 / 371
+     - 222 / 503
+     - 101
+     -
+   * - trip (V)
+     - 0.931 / 0.923
+     - 0.897 / 0.893
+     - 0.978
+     -
+   * - full match's start at the measured edge (V)
+     - 1.799 / 1.792
+     - 1.618 / 0.744
+     - 1.979
+     -
+   * - latched errors
+     - 0 / 0
+     - 0 / 0
+     - 0
+     -
+   * - CPU
+     - 40 / 538
+     - 39 / 619
+     - 260
+     - 538 at tt, 619 at ss
+
+The slice's own search delay at ss is 1.331 ns on its extraction against
+0.824 ns on its schematic, over the 1.2 ns that the project row for it will
+hold. It is close to the 1.445 ns of the whole array with every leaf cell
+extracted, since the slice's searchlines are shorter but its wiring between
+cells is now extracted too.
+
+At ss the measured search's full match starts from 0.74 V and the replica
+from 0.82 V. The 1.75 ns precharge phase of the 3.5 ns period no longer
+restores the lines after a miss, because control's restore with its wiring
+takes 1.69 ns at ss (section `Search figures after extraction`_). The
+precharge is still on at the edge, and the full match is back at 1.57 V by
+the strobe, so it keeps 677 mV of margin. The 3.5 ns period is now shorter
+than any cycle that the search bench can prove with control extracted, so
+these margins are taken harder than the macro will be run.
+
+At ff the extracted slice's first operating point fails both gmin and
+source stepping with KLU, and ngspice falls back to a transient operating
+point, which had not finished after 20 CPU-minutes. The ff samples do not
+run until that is mended.
 
 Crossings
 ---------
@@ -870,11 +1054,12 @@ What is not built yet
 
 Each of these stands in ``signoff/pending``.
 
-* The tiler, and with it the layout of ``tcam_slice`` and its DRC, LVS and
-  extraction.
-* The margin bench's 40 samples at tt, ss and ff on the extracted slice, the
-  ``margin_errors`` row and the slice's own extracted search delay at ss.
+* The margin bench in the configuration, with its 40 samples at tt, ss and ff
+  on the extracted slice, the ``margin_errors`` row and the slice's own
+  extracted search delay at ss. A sample costs about 30 times the
+  architecture's budget, and the ff operating point fails.
 * The crossings on the extracted slice.
+* The tiler's separate supplies for the macro.
 * The budget report of the shielded wire (design review R5).
 * The search bench with every leaf cell extracted in CI, which needs about a
   thirtieth of its present cost (design review D5).

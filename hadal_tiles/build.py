@@ -21,6 +21,7 @@ CELLS = {
     "ml_sense": "hadal_tiles.cells.ml_sense:build",
     "sl_driver": "hadal_tiles.cells.sl_driver:build",
     "control": "hadal_tiles.cells.control:build",
+    "tcam_slice": "hadal_tiles.tiler:build_slice",
 }
 
 

@@ -39,13 +39,13 @@ def test_writes_drive_each_half_and_its_complement():
     assert "0" in line.split("pwl(")[1]
 
 
-def fake_slice(match0, match1, ml0, ml1, sae):
+def fake_slice(match0, match1, ml0, ml1, sae, trips=TRIPS, slope=0.005):
     """A tcam_slice stand-in: sense stages with known trips and sources for the lines the deck reads."""
     sense = "\n".join(
-        f"xsense{word} ml{word} fake_sense trip={TRIPS[word]}" for word in (0, 1))
+        f"xsense{word} ml{word} fake_sense trip={trips[word]}" for word in (0, 1))
     return f"""
 .subckt fake_sense ml trip=0.9
-bso so 0 v = {VDD} / (1 + exp((v(ml) - trip) / 0.005))
+bso so 0 v = {VDD} / (1 + exp((v(ml) - trip) / {slope}))
 bq q 0 v = v(so)
 .ends
 .subckt fake_control
@@ -70,7 +70,7 @@ vrml rml 0 {VDD}
 """
 
 
-def run(tmp_path, match1_falls=True, match0_high=True):
+def run(tmp_path, match1_falls=True, match0_high=True, trips=TRIPS, slope=0.005):
     high, low = f"{VDD}", "0"
     measured = margin_bench.MEASURED_SEARCH
     fall = f"{measured + 0.7}n {high} {measured + 0.75}n {low}" if match1_falls else f"{measured + 0.7}n {high}"
@@ -82,7 +82,7 @@ def run(tmp_path, match1_falls=True, match0_high=True):
     deck = margin_bench.margin_deck()
     deck = re.sub(r"^xdut ", ".include slice.sp\nxdut ", deck, count=1, flags=re.M)
     deck = deck.replace("{vdd}", f"{VDD}").replace(".nodeset v(xdut.xcontrol.sa_n) = 1.8", "")
-    (tmp_path / "slice.sp").write_text(fake_slice(match0, match1, ml0, ml1, sae))
+    (tmp_path / "slice.sp").write_text(fake_slice(match0, match1, ml0, ml1, sae, trips, slope))
     return spice.figures(spice.run(deck, tmp_path))
 
 
@@ -93,6 +93,16 @@ def test_margins_take_each_word_against_its_own_trip(tmp_path):
     assert values["match_mv"] == pytest.approx(1000 * (1.5 - TRIPS[0]), abs=5)
     assert values["miss_mv"] == pytest.approx(1000 * (TRIPS[1] - 0.35), abs=5)
     assert values["strobe_ps"] == pytest.approx(1000 * (0.9 - margin_bench.EDGE / 2), abs=5)
+
+
+def test_trips_between_sweep_points_are_interpolated(tmp_path):
+    # A sense stage whose output falls over about 130 mV, as the schematic's does
+    trips = {0: 0.912, 1: 0.967}
+    values = run(tmp_path, trips=trips, slope=0.03)
+    assert values["trip0"] == pytest.approx(trips[0], abs=0.003)
+    assert values["trip1"] == pytest.approx(trips[1], abs=0.003)
+    assert values["match_mv"] == pytest.approx(1000 * (1.5 - trips[0]), abs=5)
+    assert values["miss_mv"] == pytest.approx(1000 * (trips[1] - 0.35), abs=5)
 
 
 def test_delay_is_edge_to_the_miss_falling(tmp_path):

@@ -30,7 +30,7 @@ Today both runs end with SIGNOFF OPEN. That means that every item that fails is 
 
 | path | contents |
 |---|---|
-| `hadal_tiles/` | the Python package: technology data, primitives and cell generators |
+| `hadal_tiles/` | the Python package: technology data, primitives, cell generators and the tiler that draws `tcam_slice` |
 | `xschem/` | schematics and symbols of the leaf cells, and the array's schematic netlist with the script that types it out |
 | `benches/` | ngspice decks, the script that writes the search bench, and our design studies |
 | `budgets/` | per-net resistance and via rules |
