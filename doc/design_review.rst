@@ -39,7 +39,7 @@ Findings
      - Area and perimeter terms alone give a third of Magic's capacitance for shielded met3.
      - Blocks a requirement
      - The estimate adds sidewall, overlap and fringe-shielding terms and compares each net's total.
-     - In part. The shielded wire's test instance is drawn at 0.3 and 2 um spacing, and Magic extracts 23.9 and 10.5 fF on its 100 um of met3 (``signoff run signoff/primitives.toml``; Layout of the search path, section Wire primitives). Not built yet: the budget report's estimate against those figures, and a doubled estimate that fails. Pending row ``check:budget_report``.
+     - In part. The shielded wire's test instance is drawn at 0.3 and 2 um spacing, and Magic extracts 23.9 and 10.5 fF on its 100 um of met3 (``signoff run signoff/primitives.toml``; Layout of the search path, section Wire primitives). In ``tcam_slice`` the words' matchlines run between the cells' own shields, and sign-off extracts the slice with resistance and capacitance, 1207 fF of wiring (``signoff run signoff/tcam16x16.toml``, check pex). Not built yet: the budget report's estimate against those figures, and a doubled estimate that fails. Pending row ``check:budget_report``.
    * - R6
      - Nine or ten logic stages from CLK to MATCH gave 1.3 to 2.0 ns at ss against 1.2 ns.
      - Blocks a requirement
@@ -49,7 +49,7 @@ Findings
      - CI on two cores needed 164 to 340 CPU-minutes against 60 minutes.
      - Blocks a requirement
      - One run per margin sample, a short deck for faults, a small slice, a job count from memory, and printed phase and CPU times.
-     - In part. Our own ngspice runs write their start-up settings into each run folder (``hadal_tiles/spice.py``), and ``.ci/run`` prints the wall and CPU time of each step of ``make test``. The margin bench does its trip sweep and its transient in one run, and a sample took about 48 CPU-seconds on the slice's schematic, against the 20 s the budget planned, so its 120 samples are not in CI yet (Layout of the search path, section Cost). Not built yet: the extracted slice's sample time and the two-core time from the first macro run. Pending row ``finding:R7``.
+     - In part. Our own ngspice runs write their start-up settings into each run folder (``hadal_tiles/spice.py``), and ``.ci/run`` prints the wall and CPU time of each step of ``make test``. The margin bench finds its trips and runs its searches in one transient. A sample took about 48 CPU-seconds on the slice's schematic, and on the slice's extraction about 406, 434 and 479 CPU-seconds at tt, ss and ff with KLU, against the 20 s the budget planned, so its 120 samples are not in CI (Layout of the search path, section Cost). With the slice's DRC, LVS and extraction added, CI on two cores took 70 minutes on a loaded machine, of which 13 were one extraction of the slice that takes 8 to 19 s alone (Layout of the search path, section Cost). Not built yet: the two-core time from the first macro run. Pending row ``finding:R7``.
    * - R8
      - A CLK high phase shorter than the time to the strobe restarted precharge mid-search.
      - Loses margin
@@ -78,7 +78,7 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 1
      - A miss can pass the margin row while SAE closes the window before the miss has passed the sense stage and the latch.
      - Yes
-     - In part. SAE comes from the replica matchline through copies of the sense stage and of the window latch's capture path, in ``control``. On the schematic at 0.84 um the strobe comes 219 ps after word 8's latch has passed its miss at ss (Compare width and search energy, section Results at 0.84 um). The margin bench reads both words' latched MATCH after each of its two searches and counts the wrong ones. In scratch runs on the slice's schematic it found none in 6 samples at tt and ss and 4 at ff, with at least 98 ps from the miss's latch to the strobe (Layout of the search path, section Results on the schematic). Not built yet: the 40 samples on the extracted slice.
+     - In part. SAE comes from the replica matchline through copies of the sense stage and of the window latch's capture path, in ``control``. On the schematic at 0.84 um the strobe comes 219 ps after word 8's latch has passed its miss at ss (Compare width and search energy, section Results at 0.84 um). The margin bench reads both words' latched MATCH after each of its two searches and counts the wrong ones. In scratch runs on the slice's schematic it found none in 6 samples at tt and ss and 4 at ff, with at least 98 ps from the miss's latch to the strobe (Layout of the search path, section Results on the schematic). On the slice's extraction it found none in 40 samples at ss and 16 at tt and ff, with at least 233 ps, outside CI (Layout of the search path, section Margin bench on the extracted slice). Not built yet: the 40 samples at tt and ff, and the bench in CI.
      - The search path, sections Design and Parts not built yet; Layout of the search path. Pending row ``case:1``.
    * - 2
      - A short CLK high phase either stalls a search with the searchlines down or lets the next key onto them.
@@ -88,7 +88,7 @@ A second reading of the plan raised six cases worked by hand without simulation.
    * - 3
      - An NMOS-precharged word that has matched for long starts higher than the replica, which the margin deck's common start hides.
      - Yes, the size is still to be measured
-     - In part. The creep was measured on one word, 413 mV at ss, and the PMOS precharge chosen instead starts every line at VDD (Matchline precharge and sense scheme). The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings at 0.84 um (Compare width and search energy, section Starting levels). The margin bench starts each line from its worst history in one run, and on the slice's schematic every line was within 3 mV of VDD at the measured search's edge (Layout of the search path, section Margin bench). Not built yet: the 40 samples on the extracted slice.
+     - In part. The creep was measured on one word, 413 mV at ss, and the PMOS precharge chosen instead starts every line at VDD (Matchline precharge and sense scheme). The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings at 0.84 um (Compare width and search energy, section Starting levels). The margin bench starts each line from its worst history in one run, and on the slice's schematic every line was within 3 mV of VDD at the measured search's edge (Layout of the search path, section Margin bench). On the slice's extraction the full match starts the measured search within 10 mV of VDD at tt and 2 mV at ff, and at ss from 0.39 to 0.97 V, because the first search's SAE pulse runs past the edge, and it kept at least 491 mV in 40 samples (Layout of the search path, section Margin bench on the extracted slice). Not built yet: the 40 samples at tt and ff, and the bench in CI.
      - Matchline precharge and sense scheme; Compare width and search energy; Layout of the search path. Pending row ``case:3``.
    * - 4
      - A miss that never reaches MATCH is printed as the window's end, under 1.2 ns, so the stack fault passes.
@@ -126,11 +126,11 @@ A third reading, of the plan as changed for the second review, found three fault
    * - C2
      - After a long run of writes the replica has crept, SAE comes late and the next search's precharge phase is cut short.
      - The cycle proof adds an idle stretch, then a one-bit miss and a full match with CLK high at its minimum, and the match margin starts from the shortest precharge phase.
-     - The search bench's cycle proof ran 1 us of non-search cycles, then the two short-clock searches at the measured cycle, with no wrong MATCH at tt, ss and ff on the schematic (rows ``search_match_errors`` and ``search_short_clock``). Under the PMOS precharge no line creeps, so the proof no longer runs the idle stretch. With every leaf cell extracted the proof fails at ss (Layout of the search path, section Search figures after extraction). The margin bench's measured search follows a search whose replica started balanced and comes after the shortest precharge phase that its 3.5 ns period allows, and the full match kept at least 709 mV in scratch runs on the slice's schematic (Layout of the search path). Not built yet: the margin bench on the extracted slice. Pending row ``finding:C2``.
+     - The search bench's cycle proof ran 1 us of non-search cycles, then the two short-clock searches at the measured cycle, with no wrong MATCH at tt, ss and ff on the schematic (rows ``search_match_errors`` and ``search_short_clock``). Under the PMOS precharge no line creeps, so the proof no longer runs the idle stretch. With every leaf cell extracted the proof fails at ss (Layout of the search path, section Search figures after extraction). The margin bench's measured search follows a search whose replica started balanced and comes after the shortest precharge phase that its 3.5 ns period allows. The full match kept at least 709 mV in scratch runs on the slice's schematic, and on the slice's extraction at least 491 mV in 40 samples at ss, where the first search's SAE pulse runs past the measured edge, 883 mV in 16 samples at tt and 1025 mV in 16 at ff (``signoff sim signoff/tcam16x16.toml margin --samples 40`` and ``--samples 16``, outside CI, (Layout of the search path, section Margin bench on the extracted slice)). Not built yet: the 40 samples at tt and ff, and the bench in CI. Pending row ``finding:C2``.
    * - C3
      - At -40 C the creep runs longer and ends higher, so levels recorded only at ss and 100 C start the line too low.
      - The balanced level is the DC operating point at every corner and crossing, and each sample starts from its own corner's levels.
-     - In part. The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings (Compare width and search energy, section Starting levels). The margin bench takes every level from the run's own corner, and ran on the slice's schematic at tt, ss, ff and both crossings outside CI (Layout of the search path). Not built yet: the margin bench on the extracted slice. Pending row ``finding:C3``.
+     - In part. The search bench records each line's balanced level and its lowest level after a miss at tt, ss, ff and both crossings (Compare width and search energy, section Starting levels). The margin bench takes every level from the run's own corner, and ran outside CI on the slice's schematic and on its extraction at tt, ss, ff and both crossings (Layout of the search path, sections Margin bench on the extracted slice and Crossings). On the extraction the slow, cold crossing fails at the bench's 3.5 ns period (pending row ``crossing:margin_ss_cold``). Not built yet: the 40 samples at tt and ff, and the bench in CI. Pending row ``finding:C3``.
 
 Review of the extracted search path
 -----------------------------------

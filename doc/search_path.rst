@@ -4,8 +4,8 @@ The search path
 The search path takes a key into the array and a MATCH bit out of every word.
 It is built from six leaf cells, each drawn as an xschem schematic, and the
 array's schematic ``tcam16x16`` is typed out from them by
-``xschem/array_netlist.py``. Their layouts are described in Layout of the
-search path, and the tiler that joins them is not built yet. The
+``xschem/array_netlist.py``. Their layouts and the tiler that joins them into
+``tcam_slice`` are described in Layout of the search path. The
 matchline precharge and sense scheme was chosen first, on one word
 (Matchline precharge and sense scheme), and every cell below is designed for
 a PMOS precharge to VDD.

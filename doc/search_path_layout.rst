@@ -749,15 +749,17 @@ Margin bench
 ------------
 
 ``benches/margin.sp`` is written by ``benches/margin_bench.py``. Each run is
-one mismatch sample, and it does all its work in one ngspice run, so the
-sample keeps its mismatch.
+one mismatch sample, and it does all its work in one ngspice transient, so
+the sample keeps its mismatch.
 
-1. Bench switches tie both matchlines to one source, which a DC sweep moves
-   through every corner's trip, first in 50 mV steps and then in 5 mV steps
-   around the first crossing. Each word's trip is the matchline level at which
-   its own sense stage's output crosses VDD/2.
-2. The switches open, and the transient starts in a precharge phase with CLK
-   low. Both words are written through the bitlines.
+1. With CLK low, bench switches tie both matchlines to one source, which
+   ramps from 1.25 V down to 0.65 V and back up at 80 mV/ns, across every
+   corner's trip. Each word's trip is the matchline level at which its own
+   sense stage's output crosses VDD/2, and the bench takes the mean of the
+   crossing on the way down and the one on the way up, which cancels most of
+   the stage's lag.
+2. The switches open, and the precharge restores both lines. Both words are
+   written through the bitlines.
 3. A first search, in which word 0 misses at the far column and word 1
    matches. The replica starts from its balanced level, the precharge having
    held it since the start, so this search's strobe is the latest.
@@ -780,9 +782,11 @@ history of each line costs almost nothing here.
 
 ``tests/test_margin_bench.py`` runs the deck's measurements on a stand-in
 slice with known trips and waveforms. It checks that each margin is taken
-against its own word's trip and in the right sense, the delay against a known
-edge, the period printed for a miss that never falls, and the error count both
-with no wrong result and with two.
+against its own word's trip and in the right sense, that a sense stage lagging
+by 100 ps still gives its trip within 2 mV while each single crossing is off by
+about 8 mV, that a trip just inside the ramps is found and one just above them
+fails, the delay against a known edge, the period printed for a miss that
+never falls, and the error count both with no wrong result and with two.
 
 Results on the schematic
 ------------------------
@@ -843,104 +847,175 @@ Margin bench on the extracted slice
 -----------------------------------
 
 With the slice laid out, ``signoff sim`` takes its extraction, with
-resistance and capacitance, in place of its schematic. Two changes to the
-deck came first, each measured on the same run.
+resistance and capacitance, in place of its schematic. The deck needed two
+changes first, a solver and a way to find the trips, and we tried each
+candidate on the same runs. All runs here are outside CI, ``signoff sim
+signoff/tcam16x16.toml margin --corner C`` with the margin bench added to a
+scratch copy of the configuration, one ngspice thread each.
 
-.. list-table:: Changes to the margin deck for the extracted slice
+.. list-table:: Candidates for the margin deck on the extracted slice
    :header-rows: 1
-   :widths: 22 39 39
+   :widths: 24 50 26
 
-   * - Change
-     - Before
-     - After
-   * - Solver
-     - With ngspice's default solver the first operating point of the
-       extracted slice at ss had not finished after 24 CPU-minutes, and we
-       stopped it.
-     - With ``.option klu`` the same point took 16 s. KLU falls back to gmin
-       stepping at every DC point of the trip sweep, on the schematic too,
-       which costs about 23 CPU-seconds a point on the extracted slice.
-   * - Trip sweep
-     - 50 mV steps from 0.5 to 1.5 V, then 5 mV steps around each word's
-       crossing, 63 DC points.
-     - The 50 mV sweep alone, 21 points. Its interpolated crossing came
-       within 0.3 mV of the 5 mV sweep's on the slice's schematic at tt, ss
-       and ff (0.21, 0.06 and 0.27 mV).
+   * - Candidate
+     - Measured
+     - Taken
+   * - Default solver
+     - The first operating point of the extracted slice at ss had not
+       finished after 24 CPU-minutes, and we stopped it.
+     - No
+   * - KLU (``.option klu``)
+     - The same point in 16 s. KLU falls back to gmin stepping at every DC
+       point, on the schematic too.
+     - Yes
+   * - Trip by a DC sweep in 50 mV steps, then 5 mV steps around each
+       crossing (63 points)
+     - The deck as it was, and the reference for the others on the
+       schematic.
+     - No
+   * - Trip by the 50 mV sweep alone (21 points)
+     - Within 0.3 mV of the reference on the schematic at tt, ss and ff
+       (0.21, 0.06 and 0.27 mV). On the extracted slice about 23
+       CPU-seconds a point at tt and ss. At ff every point fails gmin and
+       source stepping and takes ngspice's transient operating point, the
+       nominal run took 3267 CPU-seconds, and it gave trips of 1.0075 and
+       0.9768 V for two sense stages that are the same circuit.
+     - No (commit 2653167 ran it)
+   * - Trip by two ramps in the transient, 1.25 to 0.65 V and back at
+       80 mV/ns, the mean of the two crossings
+     - Within 0.9 mV of the reference on the schematic at tt, ss and ff
+       (0.39, 0.84 and 0.43 mV). On the extracted slice 3 to 4 mV above
+       the 50 mV sweep at tt and ss, and the two words' trips agree within
+       0.7 mV at every corner. One transient, so the ff operating point is
+       found once.
+     - Yes
 
-These are nominal runs outside CI, ``signoff sim signoff/tcam16x16.toml
-margin --corner C --samples 0`` with the margin bench added to a scratch copy
-of the configuration, one ngspice thread each. The schematic's figures are
-from the deck before the two changes, run with ``--schematic``.
+The ramps' trip lies a few millivolts high on the extracted slice, where
+the sense stage's lag is less even between its two edges. That makes the
+match margin a little low and the miss margin a little high, by 3 to 4 mV
+against margins of 550 mV and more.
 
 .. list-table:: Margin bench, nominal, on the slice's schematic and its extraction
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 25 25 25 25
 
    * - Figure
-     - tt sch / ext
-     - ss sch / ext
-     - ff sch
-     - CPU (s), ext
+     - tt: sch, ext sweep, ext ramps
+     - ss: sch, ext sweep, ext ramps
+     - ff: sch, ext sweep, ext ramps
    * - match_mv
-     - 946 / 939
-     - 768 / 677
-     - 1097
-     -
+     - 946, 939, 934
+     - 768, 677, 660
+     - 1097, 1043, 1079
    * - miss_mv
-     - 698 / 810
-     - 650 / 750
-     - 747
-     -
+     - 698, 810, 815
+     - 650, 750, 752
+     - 747, 874, 867
    * - delay_ns
-     - 0.554 / 0.907
-     - 0.824 / 1.331
-     - 0.384
-     -
+     - 0.554, 0.907, 0.908
+     - 0.824, 1.331, 1.332
+     - 0.384, 0.641, 0.641
    * - capture slack (ps)
-     - 149 / 371
-     - 222 / 503
-     - 101
-     -
-   * - trip (V)
-     - 0.931 / 0.923
-     - 0.897 / 0.893
-     - 0.978
-     -
+     - 149, 371, 374
+     - 222, 503, 499
+     - 101, 266, 262
+   * - trip of word 0 (V)
+     - 0.931, 0.923, 0.927
+     - 0.897, 0.893, 0.896
+     - 0.978, 1.008, 0.972
    * - full match's start at the measured edge (V)
-     - 1.799 / 1.792
-     - 1.618 / 0.744
-     - 1.979
-     -
+     - 1.799, 1.792, 1.791
+     - 1.618, 0.744, 0.696
+     - 1.979, 1.979, 1.979
    * - latched errors
-     - 0 / 0
-     - 0 / 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - CPU (s)
+     - 40, 538, 445
+     - 39, 619, 494
+     - 260, 3267, 674
+
+The schematic's figures are from the deck before these changes, with
+``--schematic``. The slice's own search delay at ss is 1.332 ns on its
+extraction against 0.824 ns on its schematic, over the 1.2 ns that the
+project row for it will hold. It is close to the 1.445 ns of the whole array
+with every leaf cell extracted.
+
+The capture slack grew with extraction, from 222 to 499 ps at ss and from
+101 to 262 ps at ff, because the replica's path to the strobe slowed more
+than a word's sense stage and latch did. We keep the replica load at 18
+stacks. The slack would allow a smaller ratio, which would buy back delay
+and energy, once the margins hold in 40 samples at every corner.
+
+At ss the measured search's full match starts from about 0.7 V, not from
+VDD. The first search's SAE pulse runs from 1.80 to 4.11 ns after its edge,
+past the measured edge at 3.5 ns, and precharge starts only 3.24 ns after
+the first edge (diagnostic runs of both decks with PRE_N and SAE saved).
+The 3.5 ns period is shorter than any cycle that the search bench can prove
+with control extracted, so at ss these margins are taken at a harder point
+than any clock the macro can run at. The full match's start moves steeply
+with that overlap: the ramp deck's first search starts its precharge 13 ps
+later than the sweep deck's, its full match starts 48 mV lower, and its
+match margin is 17 mV less.
+
+.. list-table:: Margin bench on the extracted slice, worst sample and its seed
+   :header-rows: 1
+   :widths: 12 16 16 16 14 14 12
+
+   * - Corner
+     - Samples
+     - match_mv
+     - miss_mv
+     - delay_ns
+     - capture slack (ps)
+     - Errors
+   * - tt
+     - 16, ramps
+     - 883 (seed 6)
+     - 733 (seed 13)
+     - 0.950 (seed 12)
+     - 329 (seed 13)
      - 0
-     -
-   * - CPU
-     - 40 / 538
-     - 39 / 619
-     - 260
-     - 538 at tt, 619 at ss
+   * - ss
+     - 40, sweep
+     - 491 (seed 32)
+     - 647 (seed 12)
+     - 1.425 (seed 12)
+     - 412 (seed 12)
+     - 0
+   * - ss
+     - 4, ramps
+     - 607 (seed 1)
+     - 677 (seed 3)
+     - 1.388 (seed 1)
+     - 441 (seed 1)
+     - 0
+   * - ff
+     - 16, ramps
+     - 1025 (seed 6)
+     - 789 (seed 13)
+     - 0.666 (seed 12)
+     - 233 (seed 13)
+     - 0
 
-The slice's own search delay at ss is 1.331 ns on its extraction against
-0.824 ns on its schematic, over the 1.2 ns that the project row for it will
-hold. It is close to the 1.445 ns of the whole array with every leaf cell
-extracted, since the slice's searchlines are shorter but its wiring between
-cells is now extracted too.
+The ss samples ran on the sweep deck of commit 2653167 (``signoff sim ...
+margin --corner ss --samples 40``, 507 CPU-seconds a sample), the tt and ff
+samples on the ramp deck (``--samples 16``, 406 and 479 CPU-seconds a
+sample). Four ss seeds run on both decks gave margins within 3.4 mV of each
+other, except the miss margin of seed 1, 12 mV higher on the ramp deck, whose
+first search's history differs as the nominal run's does. Every sample kept
+more than 150 mV of margin and none latched a wrong MATCH. The slice's own
+search delay at ss was over 1.2 ns in every sample, 1.294 to 1.425 ns. At ss
+the full match started the measured search anywhere from 0.39 to 0.97 V,
+which is why the match margin spreads so widely there (491 to 745 mV). The
+40 samples at tt and ff are not run.
 
-At ss the measured search's full match starts from 0.74 V and the replica
-from 0.82 V. The 1.75 ns precharge phase of the 3.5 ns period no longer
-restores the lines after a miss, because control's restore with its wiring
-takes 1.69 ns at ss (section `Search figures after extraction`_). The
-precharge is still on at the edge, and the full match is back at 1.57 V by
-the strobe, so it keeps 677 mV of margin. The 3.5 ns period is now shorter
-than any cycle that the search bench can prove with control extracted, so
-these margins are taken harder than the macro will be run.
-
-At ff the extracted slice's first operating point fails both gmin and
-source stepping with KLU, and ngspice falls back to a transient operating
-point, which had not finished after 20 CPU-minutes. The ff samples do not
-run until that is mended.
+Magic's resistance extraction of the slice is not the same from run to run.
+Four extractions gave 31,817 to 31,846 resistors and 22,416 to 22,569
+capacitors with the same total capacitance, and the order of the devices
+changed. Eight ff seeds run twice, on two extractions, gave trips 1.3 to
+2.9 mV apart and margins 1.1 to 3.0 mV apart.
 
 Crossings
 ---------
@@ -976,6 +1051,43 @@ and gave no wrong MATCH.
 
 The miss margin is least at the fast, hot crossing, where the replica's
 strobe comes soonest after the miss, and it stays well above 150 mV.
+
+On the extracted slice we ran the ramp deck with two samples at each
+crossing, ``signoff sim ... margin --corner ss --at temp=-40 --samples 2``
+and ``... --corner ff --at temp=100 --at vdd=1.62 --samples 2``.
+
+.. list-table:: Margin bench on the extracted slice at the crossings, worst of two samples
+   :header-rows: 1
+   :widths: 24 16 16 20 14 10
+
+   * - Crossing
+     - match_mv
+     - miss_mv
+     - capture slack (ps)
+     - delay_ns
+     - Errors
+   * - ss, 1.62 V, -40 C
+     - none
+     - none
+     - none
+     - 3.5, the period
+     - 2 in each sample
+   * - ff, 1.62 V, 100 C
+     - 773 (seed 2)
+     - 708 (seed 2)
+     - 345 (seed 2)
+     - 0.926 (seed 1)
+     - 0
+
+At the slow, cold crossing both samples fail. The first search's SAE pulse
+and search-active still hold when the measured search's edge comes, so
+neither line is precharged again (both start that search at about 0 V) and
+no strobe follows the measured edge. After the measured search both words
+read wrong: the miss's MATCH never falls, so the bench prints the period as
+the delay, and the full match's MATCH is never set. The 3.5 ns period is far shorter than the 4.92 ns cycle that CI's
+timing deck proved at this crossing, so this is the cycle's failure seen
+from the margin bench. It stands in the pending list as
+``crossing:margin_ss_cold`` until the cycle is closed (findings D2 and D3).
 
 We also ran CI's timing deck of the search bench once at each crossing,
 ``signoff sim -D search_deck=search_timing.sp --corner ss --at temp=-40`` and
@@ -1038,16 +1150,30 @@ CPU-minutes, 48 minutes on two cores on top of the rest of CI, before the
 extraction's resistors slow each run further. So the bench is not in the CI
 configuration yet.
 
-The slice has no layout yet, so no sample has run on its extraction. To
-measure what extraction does to a sample's cost we ran the nominal margin
-deck at ss by hand with the seven leaf cells' extractions ahead of the
-slice's schematic, so that every leaf cell came from its extraction and only
-the wiring between cells was left out. It took 685 CPU-seconds and 1.4 GB,
-against 62 CPU-seconds for the same deck on the schematic, eleven times as
-much. It gave 793 mV of match margin, 718 mV of miss margin, 439 ps of
-capture slack, a delay of 1.314 ns and no wrong MATCH, against 768 mV,
-650 mV, 222 ps and 0.824 ns on the schematic. At that cost the 120 samples
-take about 1,370 CPU-minutes, against the 40 of the architecture's budget.
+Before the slice had a layout, we measured what extraction does to a
+sample's cost by running the nominal margin deck at ss by hand with the seven
+leaf cells' extractions ahead of the slice's schematic, so that every leaf
+cell came from its extraction and only the wiring between cells was left
+out. It took 685 CPU-seconds and 1.4 GB, against 62 CPU-seconds for the same
+deck on the schematic, eleven times as much.
+
+On the slice's own extraction, with KLU, a sample of the ramp deck takes
+about 406 CPU-seconds at tt, 434 at ss and 479 at ff (16, 4 and 16 samples),
+each peaking at 1.46 GB. The sweep deck took 507 at ss (40 samples) and 3267
+for the nominal run at ff. At the ramp deck's cost the 120 samples take
+about 880 CPU-minutes, 22 times the architecture's budget of 40, so the bench
+stays out of the configuration and CI.
+
+With the slice's DRC, LVS and extraction in it, ``.ci/run`` on a clean clone
+of commit 2653167, held to two cores with ``taskset`` and an empty HOME,
+passed in 70 minutes. Its steps took 5, 8, 96 and 11 CPU-seconds for the
+install, the build, the unit tests and the primitives' sign-off, and
+5983 CPU-seconds and 68 minutes of wall time for the sign-off of
+``tcam16x16``, against 4729 CPU-seconds before. The other six cores were busy
+with margin samples, and one extraction of the slice took 13 minutes in that
+run, where the same step takes 8 to 19 s alone, in the same clone with an
+empty HOME too. Without it the run would have taken about 57 minutes. The
+margin bench's 120 samples would add about 440 minutes on two cores.
 
 What is not built yet
 ---------------------
@@ -1056,9 +1182,10 @@ Each of these stands in ``signoff/pending``.
 
 * The margin bench in the configuration, with its 40 samples at tt, ss and ff
   on the extracted slice, the ``margin_errors`` row and the slice's own
-  extracted search delay at ss. A sample costs about 30 times the
-  architecture's budget, and the ff operating point fails.
-* The crossings on the extracted slice.
+  extracted search delay at ss. The 120 samples cost 22 times the
+  architecture's budget, and only the 40 at ss have run.
+* The margin bench at the slow, cold crossing, which fails at its 3.5 ns
+  period until the cycle is closed.
 * The tiler's separate supplies for the macro.
 * The budget report of the shielded wire (design review R5).
 * The search bench with every leaf cell extracted in CI, which needs about a

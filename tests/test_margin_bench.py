@@ -39,13 +39,15 @@ def test_writes_drive_each_half_and_its_complement():
     assert "0" in line.split("pwl(")[1]
 
 
-def fake_slice(match0, match1, ml0, ml1, sae, trips=TRIPS, slope=0.005):
+def fake_slice(match0, match1, ml0, ml1, sae, trips=TRIPS, slope=0.005, lag_ps=0):
     """A tcam_slice stand-in: sense stages with known trips and sources for the lines the deck reads."""
     sense = "\n".join(
         f"xsense{word} ml{word} fake_sense trip={trips[word]}" for word in (0, 1))
     return f"""
 .subckt fake_sense ml trip=0.9
-bso so 0 v = {VDD} / (1 + exp((v(ml) - trip) / {slope}))
+bstage stage 0 v = {VDD} / (1 + exp((v(ml) - trip) / {slope}))
+rlag stage so {lag_ps or 1e-3}
+clag so 0 1p
 bq q 0 v = v(so)
 .ends
 .subckt fake_control
@@ -70,19 +72,20 @@ vrml rml 0 {VDD}
 """
 
 
-def run(tmp_path, match1_falls=True, match0_high=True, trips=TRIPS, slope=0.005):
+def run(tmp_path, match1_falls=True, match0_high=True, trips=TRIPS, slope=0.005, lag_ps=0):
     high, low = f"{VDD}", "0"
     measured = margin_bench.MEASURED_SEARCH
     fall = f"{measured + 0.7}n {high} {measured + 0.75}n {low}" if match1_falls else f"{measured + 0.7}n {high}"
     match0 = f"0 {low} {measured + 0.1}n {low} {measured + 0.15}n {high if match0_high else low}"
     match1 = f"0 {high} {fall}"
-    ml0 = f"0 {VDD} {measured}n {VDD} {STROBE_NS}n 1.5 20n 1.5"
-    ml1 = f"0 {VDD} {measured}n {VDD} {STROBE_NS}n 0.35 20n 0.2"
+    end = margin_bench.END + 1
+    ml0 = f"0 {VDD} {measured}n {VDD} {STROBE_NS}n 1.5 {end}n 1.5"
+    ml1 = f"0 {VDD} {measured}n {VDD} {STROBE_NS}n 0.35 {end}n 0.2"
     sae = f"0 0 {STROBE_NS - 0.025}n 0 {STROBE_NS + 0.025}n {VDD}"
     deck = margin_bench.margin_deck()
     deck = re.sub(r"^xdut ", ".include slice.sp\nxdut ", deck, count=1, flags=re.M)
     deck = deck.replace("{vdd}", f"{VDD}").replace(".nodeset v(xdut.xcontrol.sa_n) = 1.8", "")
-    (tmp_path / "slice.sp").write_text(fake_slice(match0, match1, ml0, ml1, sae, trips, slope))
+    (tmp_path / "slice.sp").write_text(fake_slice(match0, match1, ml0, ml1, sae, trips, slope, lag_ps))
     return spice.figures(spice.run(deck, tmp_path))
 
 
@@ -95,7 +98,7 @@ def test_margins_take_each_word_against_its_own_trip(tmp_path):
     assert values["strobe_ps"] == pytest.approx(1000 * (0.9 - margin_bench.EDGE / 2), abs=5)
 
 
-def test_trips_between_sweep_points_are_interpolated(tmp_path):
+def test_trips_off_round_levels_are_found(tmp_path):
     # A sense stage whose output falls over about 130 mV, as the schematic's does
     trips = {0: 0.912, 1: 0.967}
     values = run(tmp_path, trips=trips, slope=0.03)
@@ -103,6 +106,27 @@ def test_trips_between_sweep_points_are_interpolated(tmp_path):
     assert values["trip1"] == pytest.approx(trips[1], abs=0.003)
     assert values["match_mv"] == pytest.approx(1000 * (1.5 - trips[0]), abs=5)
     assert values["miss_mv"] == pytest.approx(1000 * (trips[1] - 0.35), abs=5)
+
+
+def test_a_lagging_sense_stage_gives_its_trip_from_both_ramps(tmp_path):
+    # A lag of 100 ps moves each crossing by about 8 mV of the 80 mV/ns ramp, in opposite senses
+    trips = {0: 0.912, 1: 0.967}
+    values = run(tmp_path, trips=trips, slope=0.03, lag_ps=100)
+    for word in (0, 1):
+        assert values[f"down{word}"] < trips[word] - 0.003
+        assert values[f"up{word}"] > trips[word] + 0.003
+        assert values[f"trip{word}"] == pytest.approx(trips[word], abs=0.002)
+
+
+def test_a_trip_just_inside_the_ramps_is_found(tmp_path):
+    inside = margin_bench.TRIP_HIGH - 0.01
+    values = run(tmp_path, trips={0: inside, 1: 0.95})
+    assert values["trip0"] == pytest.approx(inside, abs=0.003)
+
+
+def test_a_trip_just_above_the_ramps_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run(tmp_path, trips={0: margin_bench.TRIP_HIGH + 0.01, 1: 0.95})
 
 
 def test_delay_is_edge_to_the_miss_falling(tmp_path):
