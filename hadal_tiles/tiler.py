@@ -129,23 +129,23 @@ def _place_cells(cell, leaves, plan):
     return placed
 
 
+def _cut(cell, cut, x, y, lower, upper):
+    """One cut centred on (x, y), with a plate on each metal given as (metal, x enclosure, y enclosure)."""
+    half = getattr(RULE, f"{cut}_size") / 2
+    box(cell, cut, x - half, y - half, x + half, y + half)
+    for metal, across, along in (lower, upper):
+        box(cell, metal, x - half - across, y - half - along, x + half + across, y + half + along)
+
+
 def _via2_on_bus(cell, x, y):
     """A via2 whose met2 plate stays inside a 0.3 um bus, with a met3 plate above it."""
-    half = RULE.via2_size / 2
-    box(cell, "via2", x - half, y - half, x + half, y + half)
-    box(cell, "met2", x - half - RULE.met2_enclose_via2, y - half - RULE.met2_enclose_via2_end,
-        x + half + RULE.met2_enclose_via2, y + half + RULE.met2_enclose_via2_end)
-    box(cell, "met3", x - half - RULE.met3_enclose_via2, y - half - RULE.met3_enclose_via2,
-        x + half + RULE.met3_enclose_via2, y + half + RULE.met3_enclose_via2)
+    _cut(cell, "via2", x, y, ("met2", RULE.met2_enclose_via2, RULE.met2_enclose_via2_end),
+         ("met3", RULE.met3_enclose_via2, RULE.met3_enclose_via2))
 
 
 def _via3(cell, x, y):
-    half = RULE.via3_size / 2
-    box(cell, "via3", x - half, y - half, x + half, y + half)
-    box(cell, "met3", x - half - RULE.met3_enclose_via3_end, y - half - RULE.met3_enclose_via3,
-        x + half + RULE.met3_enclose_via3_end, y + half + RULE.met3_enclose_via3)
-    box(cell, "met4", x - half - RULE.met4_enclose_via3, y - half - RULE.met4_enclose_via3,
-        x + half + RULE.met4_enclose_via3, y + half + RULE.met4_enclose_via3)
+    _cut(cell, "via3", x, y, ("met3", RULE.met3_enclose_via3_end, RULE.met3_enclose_via3),
+         ("met4", RULE.met4_enclose_via3, RULE.met4_enclose_via3))
 
 
 def _wire(cell, metal, start, end, width=WIRE):
