@@ -82,8 +82,8 @@ A second reading of the plan raised six cases worked by hand without simulation.
      - The search path, sections Design and Parts not built yet; Layout of the search path. Pending row ``case:1``.
    * - 2
      - A short CLK high phase either stalls a search with the searchlines down or lets the next key onto them.
-     - Yes
-     - In part. Search-active holds the key latches closed and the searchlines on until the later of CLK falling and SAE. The search bench's last two searches, with CLK high for 0.4 ns and a key that changes just after CLK falls, gave no wrong MATCH at ss (row ``search_short_clock``, ``signoff run signoff/tcam16x16.toml``). Not built yet: the pattern bench at ss with CLK high at its minimum.
+     - Yes, with CLK high for at least 0.4 ns
+     - In part. Search-active holds the key latches closed and the searchlines on until the later of CLK falling and SAE. With CLK high for 0.3 ns at ss, a key changed just after CLK fell reached the searchlines on the extracted slice. The search bench's last two searches, with CLK high for 0.4 ns and a key that changes just after CLK falls, gave no wrong MATCH at ss (row ``search_short_clock``, ``signoff run signoff/tcam16x16.toml``). Not built yet: the pattern bench at ss with CLK high at its minimum.
      - The search path, sections A search and Special cases. Pending row ``case:2``.
    * - 3
      - An NMOS-precharged word that has matched for long starts higher than the replica, which the margin deck's common start hides.

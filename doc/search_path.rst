@@ -67,7 +67,9 @@ bitlines are ports of the array until the write and read periphery exists.
      - clock and search enable
    * - KEY0 to KEY15, KMASK0 to KMASK15
      - input
-     - key and mask, latched inside the searchline drivers
+     - key and mask, latched inside the searchline drivers. They must be held
+       from the rising edge of CLK until CLK falls, with CLK high for at least
+       0.4 ns.
    * - MATCH0 to MATCH15
      - output
      - 1 where a word matched
@@ -109,14 +111,22 @@ search-active, so they never open a window.
 Special cases
 -------------
 
-A CLK high phase shorter than the time to the strobe does not cut the search
-short, since search-active holds until SAE (design review finding R8, second
-review case 2). The key latches stay closed while search-active is set, so a
-key that changes just after CLK falls cannot reach the searchlines during the
-search. The search bench checks both at ss.
+KEY and KMASK must be held from the rising edge of CLK until CLK falls, with
+CLK high for at least 0.4 ns. The key latches' NMOS pass devices close one
+stage after CLK rises, through a NOR of CLK and search-active, but their PMOS
+ones close only when LE_N rises a stage later. A key bit that changes 250 ps
+after the rising edge can still pass the key latch and turn a full match into
+a miss. The search and margin benches change their inputs 250 ps after each
+rising edge, so they do not keep to this hold time.
 
-The key latches' NMOS pass devices close one stage after CLK rises, through
-a NOR of CLK and search-active, and their PMOS ones a stage later. The bench changes every input 250 ps after each rising edge.
+With CLK high for at least 0.4 ns, a high phase shorter than the time to the
+strobe does not cut the search short, since search-active holds until SAE
+(design review finding R8, second review case 2). The key latches stay closed
+while search-active is set, so a key that changes just after CLK falls does
+not reach the searchlines during the search. The search bench checks both at
+ss, with CLK high for 0.4 ns and the key changed 0.1 ns after CLK falls. A
+shorter high phase is not safe. With CLK high for 0.3 ns at ss, a key changed
+just after CLK fell reached the searchlines on the extracted slice.
 
 The loop from search-active through the replica and SAE back to
 search-active has a mid-rail DC solution as well as the idle one, and at ff
