@@ -14,7 +14,8 @@ LAYOUTS = $(PRIMITIVE_TESTS) $(LEAF_CELLS) $(TILED)
 ARRAYS = tcam16x16 tcam_slice
 NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
 SEARCH_DECKS = search.sp search_periphery.sp search_timing.sp
-BENCHES = $(SEARCH_DECKS:%=build/benches/%) build/benches/margin.sp
+POWERUP_DECKS = powerup_key.sp powerup_mask.sp
+BENCHES = $(SEARCH_DECKS:%=build/benches/%) build/benches/margin.sp $(POWERUP_DECKS:%=build/benches/%)
 GDS = $(LAYOUTS:%=build/gds/%.gds)
 GENERATORS = $(wildcard hadal_tiles/*.py hadal_tiles/cells/*.py)
 
@@ -45,9 +46,13 @@ $(SEARCH_DECKS:%=build/benches/%) &: benches/search_bench.py
 	mkdir -p build/benches
 	$(PYTHON) benches/search_bench.py build/benches
 
-build/benches/margin.sp: benches/margin_bench.py
+build/benches/margin.sp: benches/margin_bench.py hadal_tiles/stimulus.py
 	mkdir -p build/benches
 	$(PYTHON) benches/margin_bench.py build/benches
+
+$(POWERUP_DECKS:%=build/benches/%) &: benches/powerup_bench.py hadal_tiles/stimulus.py
+	mkdir -p build/benches
+	$(PYTHON) benches/powerup_bench.py build/benches
 
 build/gds/%.gds: $(GENERATORS)
 	$(PYTHON) -m hadal_tiles.build build/gds $*

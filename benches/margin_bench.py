@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from hadal_tiles.spice import folded
+from hadal_tiles.stimulus import EDGE, bit, pwl, seconds, steps, writes
 
 HERE = Path(__file__).resolve().parent
 
@@ -50,11 +51,8 @@ TRIP_END = TRIP_TURN + (TRIP_HIGH - TRIP_LOW) / TRIP_RATE
 SWITCH_OPEN = TRIP_END + 0.1
 
 WRITE_START = SWITCH_OPEN + 0.15
-WRITE_SLOT = 0.6
-WRITE_PULSE = 0.4
 FIRST_EDGE = WRITE_START + 1.9
 PERIOD = 3.5
-EDGE = 0.05
 HOLD = 0.25
 READ_BEFORE = 0.05
 HIGH_FRACTION = 0.8
@@ -64,43 +62,6 @@ FIRST_SEARCH = FIRST_EDGE
 MEASURED_SEARCH = FIRST_EDGE + PERIOD
 CLOSING_EDGE = FIRST_EDGE + 2 * PERIOD
 END = CLOSING_EDGE + EDGE
-
-
-def ns(value):
-    return f"{round(value, 6):g}n"
-
-
-def seconds(value):
-    return f"{round(value, 6):g}e-9"
-
-
-def pwl(points):
-    return "pwl(" + folded([f"{ns(time)} {level}" for time, level in points]) + ")"
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def steps(changes, edge=EDGE):
-    """Points of a source from (time, 0 or 1) changes, the first at time 0."""
-    now = changes[0][1]
-    points = [(0, level(now))]
-    for time, value in changes[1:]:
-        if value != now:
-            points += [(time, level(now)), (time + edge, level(value))]
-            now = value
-    return points
-
-
-def bit(value, index):
-    return (value >> index) & 1
-
-
-def halves(stored, column):
-    """X and Y of one cell holding a plain 0 or 1."""
-    x = bit(stored, column)
-    return x, 1 - x
 
 
 def expected(word, key):
@@ -121,17 +82,7 @@ def sources():
         lines.append(f"vkmask{column} kmask{column} 0 0")
 
     # Writes, one word in each slot, with every bitline at VDD outside them
-    for word in (MATCH_WORD, MISS_WORD):
-        rise = WRITE_START + word * WRITE_SLOT + 0.1
-        lines.append(f"vwl{word} wl{word} 0 {pwl(steps([(0, 0), (rise, 1), (rise + WRITE_PULSE, 0)]))}")
-    for column in range(BITS):
-        for index, name in enumerate(("blx", "blxb", "bly", "blyb")):
-            changes = [(0, 1)]
-            for word in (MATCH_WORD, MISS_WORD):
-                x, y = halves(STORED[word], column)
-                changes.append((WRITE_START + word * WRITE_SLOT, (x, 1 - x, y, 1 - y)[index]))
-            changes.append((WRITE_START + 2 * WRITE_SLOT, 1))
-            lines.append(f"v{name}{column} {name}{column} 0 {pwl(steps(changes))}")
+    lines += writes(STORED, WRITE_START, BITS)
     return "\n".join(lines)
 
 

@@ -181,3 +181,8 @@ At the review of the search path's layout, the search bench was run again with e
      - Blocks a requirement
      - A CPU budget for each sign-off job, with each extracted bench at about half of the schematic's cost or less.
      - In part. The CPU time of every sign-off item and the 2-core estimate are in Layout of the search path, section Simulation cost, and CI prints each step's time. The extracted search corner and margin sample are far over their budgets. Pending row ``finding:D5``.
+   * - E3
+     - Search-active set at power-up with a replica driver latch at 1 stopped the strobe for good.
+     - Blocks a requirement
+     - The replica driver's latch enables are tied to VDD.
+     - Rows ``powerup_key_errors`` and ``powerup_mask_errors``.

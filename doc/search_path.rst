@@ -25,7 +25,9 @@ Design
        from the replica matchline.
    * - ``sl_driver``
      - One per column and one for the replica column. Latches the key and mask
-       bits and drives SL and SLB.
+       bits and drives SL and SLB. The replica column's copy has its key and
+       mask tied to VSS and its latches' enables LE and LE_N tied to VDD, so
+       its latches pass the low inputs at all times and hold no state.
    * - ``ml_sense``
      - One per word. Precharges the matchline, senses it and holds MATCH in
        the window latch.
@@ -130,10 +132,58 @@ just after CLK fell reached the searchlines on the extracted slice.
 
 The loop from search-active through the replica and SAE back to
 search-active has a mid-rail DC solution as well as the idle one, and at ff
-the operating point found it. The bench steers the operating point to the idle
-state with one nodeset. By the logic, a power-up with search-active set
-resolves too: the replica discharges, SAE follows, and search-active clears
-once CLK is low. We have not simulated a power-up.
+the operating point found it. The search and margin benches steer the
+operating point to the idle state with one nodeset.
+
+The macro has no reset, so it must search after any power-up. The only state
+on the loop from search-active to the strobe is search-active itself, since
+the replica driver's latches hold none, the column drivers' latches set only
+their own searchlines and the window latches only MATCH. Search-active set
+turns the searchline enable on, so the replica's searchline rises, the
+replica matchline falls, SAE rises, and search-active clears once CLK is low.
+
+The power-up benches check this on the extracted slice. They start it with
+search-active set, the replica matchline at VDD and the replica driver's key
+latch, or its mask latch, at 1, held only while the operating point is found.
+They then write both words and make two searches at a 6 ns period. Each
+counts a start that the operating point did not keep, a wrong MATCH and a read
+with search-active still set as errors. Sign-off holds both at ss (rows
+``powerup_key_errors`` and ``powerup_mask_errors``), and we ran the other
+corners and both crossings once outside CI with ``signoff sim
+signoff/tcam16x16.toml powerup_key powerup_mask``.
+
+.. list-table:: Power-up benches on the extracted slice, time from the start to search-active clearing and errors
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Key latch at 1
+     - Mask latch at 1
+   * - tt, 1.8 V, 27 C
+     - 1.65 ns, 0 errors
+     - 1.65 ns, 0 errors
+   * - ss, 1.62 V, 100 C
+     - 2.40 ns, 0 errors
+     - 2.40 ns, 0 errors
+   * - ff, 1.98 V, -40 C
+     - 1.19 ns, 0 errors
+     - 1.19 ns, 0 errors
+   * - ss, 1.62 V, -40 C
+     - 2.64 ns, 0 errors
+     - 2.64 ns, 0 errors
+   * - ff, 1.62 V, 100 C
+     - 1.63 ns, 0 errors
+     - 1.63 ns, 0 errors
+
+At ff, ngspice's gmin and source stepping often fail on the extracted slice,
+and it falls back to its transient operating point, which ignores the start.
+Both benches lost their start that way at ff, and each counted three errors
+for it. The ff figures above come from runs that kept the start. For the mask
+latch it was an earlier run of the same deck, before the bench checked the
+start, whose log shows the start in its operating point. For the key latch it
+was a copy of the deck in which the nodes that follow from the start were
+held as well and source stepping took 20 steps. We have not simulated the
+supply rising.
 
 Search bench
 ------------

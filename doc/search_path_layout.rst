@@ -700,7 +700,10 @@ nets, tie the replica column, route the supplies and label the ports.
        along the drivers' top edge on met3 to control's RSL pad. The replica
        column's bitlines are tied to VDD above the array, its driver's key
        and mask to VSS, and the replica word's wordline to VSS at the
-       array's left edge.
+       array's left edge. The replica column's driver is ``replica_driver``,
+       the driver drawn with its LE and LE_N lines stopping a met1 space
+       short of column 0's driver. Both lines run out past the array's left
+       edge on met1 and join the driver's VDD rail there.
    * - Supplies
      - Every row's rails and the drivers' rails run out to two met4 straps,
        VDD and VSS, at the array's left edge. Control's bottom supply pads
@@ -727,7 +730,7 @@ stages' VDD rails abut the array's, so the macro will need a break in them
    * - LVS
      - 1511 devices and 108 ports match, with sizes
    * - Extraction
-     - 1207 fF and 31,838 resistors of wiring
+     - 1206 fF and 31,833 resistors of wiring
 
 The slice's schematic
 ---------------------

@@ -20,6 +20,7 @@ CELLS = {
     "replica_load": "hadal_tiles.cells.replica_load:build",
     "ml_sense": "hadal_tiles.cells.ml_sense:build",
     "sl_driver": "hadal_tiles.cells.sl_driver:build",
+    "replica_driver": "hadal_tiles.cells.sl_driver:build_replica",
     "control": "hadal_tiles.cells.control:build",
     "tcam_slice": "hadal_tiles.tiler:build_slice",
 }

@@ -7,7 +7,8 @@ from hadal_tiles.layout import Drawn, LayoutError, Port, box, label, place
 from hadal_tiles.primitives import differential_route, via_array
 from hadal_tiles.technology import RULE, snap
 
-LEAVES = ("tcam_cell", "dummy_cell", "replica_cell", "replica_load", "ml_sense", "sl_driver", "control")
+LEAVES = ("tcam_cell", "dummy_cell", "replica_cell", "replica_load", "ml_sense", "sl_driver", "replica_driver",
+          "control")
 
 # Routing room: the searchline channel between the drivers and the array, the
 # channel between the drivers and control, and the met3 tracks between
@@ -25,6 +26,7 @@ STRAP_WIDTH = 1.0
 VSS_STRAP = -1.3
 VDD_STRAP = -2.9
 RAIL_END = -3.6
+ENABLE_TIE = (-0.6, -0.3)
 SUPPLY_LINES = {"VDD": 1.2, "VSS": 2.4}
 
 WIRE = 0.3
@@ -122,8 +124,8 @@ def _place_cells(cell, leaves, plan):
 
     # Searchline drivers, mirrored in x under their columns
     for column in range(plan.columns):
-        placed["drivers"].append(place(cell, leaves["sl_driver"], plan.column_x(column + 1), 0,
-                                       mirror_x=True, rotation=180))
+        driver = leaves["replica_driver" if column == 0 else "sl_driver"]
+        placed["drivers"].append(place(cell, driver, plan.column_x(column + 1), 0, mirror_x=True, rotation=180))
 
     placed["control"] = place(cell, leaves["control"], plan.control_x, plan.control_y)
     return placed
@@ -263,7 +265,8 @@ def _route_replica(cell, layout, placed, plan):
 
 
 def _tie_replica_column(cell, layout, placed, plan):
-    """The replica column's bitlines to VDD above the array, its driver's key and mask and the replica wordline to VSS."""
+    """The replica column's bitlines to VDD above the array, its driver's key and mask and the replica wordline to VSS,
+    and its driver's LE and LE_N to VDD."""
     via1 = via_array(layout, "met1", "met2", name=f"{cell.name}_bitline_via")
     top = placed["rows"][-1][0]
     bar_y = snap(plan.top + 0.4)
@@ -282,6 +285,13 @@ def _tie_replica_column(cell, layout, placed, plan):
         _via2_on_bus(cell, snap(pad.x), y)
     _wire(cell, "met3", (VSS_STRAP, y), (max(snap(pad.x) for pad in pads), y))
     _via3(cell, VSS_STRAP, y)
+
+    # LE and LE_N out past the array's left edge, and a bar from them to the driver's VDD rail
+    enable, enable_n, supply = driver["LE"].box, driver["LE_N"].box, driver["VDD"].box
+    left, right = ENABLE_TIE
+    for line in (enable, enable_n):
+        box(cell, "met1", left, line.bottom, line.left + 0.01, line.top)
+    box(cell, "met1", left, enable.bottom, right, supply.top)
 
     # The replica word's wordline, joined to its VSS rail at the array's left edge
     wordline, ground = top["WL"].box, top["VSS"].box

@@ -31,9 +31,12 @@ def copy_of_schematics(folder, patch=None):
     return folder
 
 
-def test_patch_says_it_is_a_deliberate_test_bug():
-    first = (FAULTS / "weak_compare_stack.patch").read_text().splitlines()[0]
-    assert first.lower().startswith("deliberate test bug")
+def test_every_patch_says_it_is_a_deliberate_test_bug():
+    patches = sorted(FAULTS.glob("*.patch"))
+    assert len(patches) >= 2
+    for patch in patches:
+        first = patch.read_text().splitlines()[0]
+        assert first.lower().startswith("deliberate test bug"), patch.name
 
 
 def test_weak_stack_is_one_eighth_of_the_drawn_ratio(tmp_path):
@@ -45,3 +48,19 @@ def test_weak_stack_is_one_eighth_of_the_drawn_ratio(tmp_path):
         assert weak[device].width == pytest.approx(0.42), f"{device} is not at the smallest modelled width"
     for device in set(drawn) - {"MCX", "MCSLB"}:
         assert weak[device] == drawn[device], device
+
+
+def test_replica_fault_gives_the_replica_driver_controls_enables(tmp_path):
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    shutil.copytree(ROOT / "hadal_tiles", tmp_path / "hadal_tiles")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "replica_latches_clocked.patch")], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (tmp_path / "out").mkdir()
+    subprocess.run(["python3", "xschem/array_netlist.py", "out"], cwd=tmp_path, check=True, capture_output=True)
+    for name in ("tcam_slice", "tcam16x16"):
+        line = next(line for line in (tmp_path / "out" / f"{name}.spice").read_text().splitlines()
+                    if line.startswith("xdriver_replica "))
+        assert line.split()[3:5] == ["LE", "LE_N"]
+    tiler = (tmp_path / "hadal_tiles" / "tiler.py").read_text()
+    assert 'leaves["replica_driver"' not in tiler

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hadal_tiles import spice
+from hadal_tiles import spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 specification = importlib.util.spec_from_file_location("margin_bench", ROOT / "benches" / "margin_bench.py")
@@ -33,7 +33,7 @@ def test_writes_drive_each_half_and_its_complement():
     deck = margin_bench.sources()
     stored = margin_bench.STORED[margin_bench.MISS_WORD]
     column = margin_bench.FAR_COLUMN
-    x, y = margin_bench.halves(stored, column)
+    x, y = stimulus.halves(stored, column)
     assert (x, y) == (1, 0)
     line = next(line for line in deck.splitlines() if line.startswith(f"vbly{column} "))
     assert "0" in line.split("pwl(")[1]

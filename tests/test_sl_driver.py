@@ -155,3 +155,17 @@ def test_no_driver_subcircuit_fails(tmp_path):
     path.write_text(".subckt other A B\n.ends\n")
     with pytest.raises(LayoutError, match="no sl_driver"):
         read_sizes(path)
+
+
+def test_replica_driver_enables_stop_short_of_the_left_edge(netlist, row):
+    sizes = read_sizes(netlist)
+    plain_layout, replica_layout = new_layout(), new_layout()
+    plain = sl_driver(plain_layout, sizes, row[1])
+    replica = sl_driver(replica_layout, sizes, row[1], "replica_driver", 0.14)
+    assert replica.cell.name == "replica_driver"
+    for name in ("LE", "LE_N"):
+        assert plain[name].box.left == 0
+        assert replica[name].box.left == pytest.approx(0.14)
+        assert replica[name].box.right == plain[name].box.right
+    for name in ("VDD", "VSS", "VDDSL", "SLEN"):
+        assert replica[name].box == plain[name].box

@@ -1,9 +1,10 @@
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from hadal_tiles.layout import LayoutError, new_layout
+from hadal_tiles.layout import LayoutError, layer, new_layout
 from hadal_tiles.technology import LABELS
 from hadal_tiles.tiler import tcam_array
 
@@ -83,3 +84,38 @@ def test_no_cell_name_keeps_a_dollar_sign(netlists):
 def test_a_missing_leaf_netlist_fails(tmp_path):
     with pytest.raises((FileNotFoundError, OSError, ValueError)):
         tcam_array(new_layout(), "array", 2, 2, str(tmp_path))
+
+
+def met1_point(cell, text):
+    """The point of a met1 label in a cell's own coordinates."""
+    layout = cell.layout()
+    for shape in cell.shapes(layout.layer(*LABELS["met1"])).each():
+        if shape.is_text() and shape.text_string == text:
+            return shape.dtext.position()
+    raise AssertionError(f"{cell.name} has no met1 label {text}")
+
+
+def net_at(region, point):
+    """The merged met1 polygon under a point."""
+    spot = db.Region(db.DBox(point.x - 0.001, point.y - 0.001, point.x + 0.001, point.y + 0.001).to_itype(0.001))
+    found = region.interacting(spot)
+    assert found.count() == 1
+    return found
+
+
+def test_replica_driver_enables_join_vdd_and_not_column_0s(netlists):
+    layout = new_layout()
+    drawn = tcam_array(layout, "array", 2, 2, netlists)
+    met1 = db.Region(drawn.cell.begin_shapes_rec(layer(layout, "met1"))).merged()
+    points = {}
+    for instance in drawn.cell.each_inst():
+        if instance.cell.name in ("replica_driver", "sl_driver"):
+            for text in ("LE", "LE_N", "VDD"):
+                points.setdefault((instance.cell.name, text), []).append(
+                    instance.dcplx_trans * met1_point(instance.cell, text))
+    (enable,), (enable_n,), (supply,) = (points[("replica_driver", text)] for text in ("LE", "LE_N", "VDD"))
+    tie = net_at(met1, enable)
+    for point in (enable_n, supply):
+        assert (tie ^ net_at(met1, point)).is_empty()
+    for point in points[("sl_driver", "LE")] + points[("sl_driver", "LE_N")]:
+        assert not tie.interacting(net_at(met1, point)).count()

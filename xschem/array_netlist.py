@@ -75,13 +75,15 @@ def array(name, words, bits, joined=False):
     rows.append(instance("control", "control", CLK="CLK", SE="SE", RML="RML", RSL="RSLB", SLEN="SLEN", LE="LE",
                          LE_N="LE_N", PRE_N="PRE_N", WIN="WIN", WIN_N="WIN_N", SAE="SAE", **supplies()))
 
-    # Searchline drivers. The replica column's key and mask are tied low, so its SLB rises on every search.
+    # Searchline drivers. The replica column's key and mask are tied low, so its SLB rises on every
+    # search. Its latches' enables are tied to VDD, so that they pass the low inputs at all times and
+    # no state that they come up in can keep the replica from firing.
     rows.append("* searchline drivers")
     for bit in range(bits):
         rows.append(instance(f"driver{bit}", "sl_driver", KEY=f"KEY{bit}", KMASK=f"KMASK{bit}", LE="LE",
                              LE_N="LE_N", SLEN="SLEN", SL=f"SL{bit}", SLB=f"SLB{bit}", VDDSL=part("VDDSL"),
                              **supplies()))
-    rows.append(instance("driver_replica", "sl_driver", KEY="VSS", KMASK="VSS", LE="LE", LE_N="LE_N",
+    rows.append(instance("driver_replica", "sl_driver", KEY="VSS", KMASK="VSS", LE="VDD", LE_N="VDD",
                          SLEN="SLEN", SL="RSL", SLB="RSLB", VDDSL=part("VDDSL"), **supplies()))
 
     # Words: the replica column's dummy cell, the real cells and the sense stage. The dummy

@@ -206,11 +206,12 @@ def _join_close(boxes, space):
 class Driver:
     """The driver cell while it is drawn, with its rows, its levels and the helpers every step uses."""
 
-    def __init__(self, layout, sizes, width):
+    def __init__(self, layout, sizes, width, name="sl_driver", enables_from=0.0):
         self.layout = layout
         self.sizes = sizes
         self.width = width
-        self.cell = layout.create_cell("sl_driver")
+        self.enables_from = enables_from
+        self.cell = layout.create_cell(name)
         self.ports = {}
         self.nitride_cuts = []
         self.vias = {}
@@ -285,8 +286,8 @@ class Driver:
             x = snap(x + length + RULE.diff_space)
 
         # Substrate tap under the VSS rail, LE bus above it
-        ground_tap = place(self.cell, tap(self.layout, "ptap", length=self.width - 2 * EDGE, name="sl_driver_ptap"),
-                           EDGE, EDGE)
+        ground_tap = tap(self.layout, "ptap", length=self.width - 2 * EDGE, name=f"{self.cell.name}_ptap")
+        ground_tap = place(self.cell, ground_tap, EDGE, EDGE)
         self.ground_tap_top = ground_tap["tap"].box.top
         self.ground_li = ground_tap["li1"].box
         self.clock_y = snap(max(RAIL_HEIGHT + RULE.met1_space + BUS_HEIGHT / 2,
@@ -327,8 +328,8 @@ class Driver:
             self.clock_n_y + PAD_HALF_HEIGHT + RULE.poly_tap_space,
             self.clock_n_y + BUS_HEIGHT / 2 + RULE.met1_space + RAIL_HEIGHT / 2 - TAP_HEIGHT / 2))
         edge = max(EDGE, RULE.nwell_enclose_ntap)
-        well_tap = place(self.cell, tap(self.layout, "ntap", length=self.width - 2 * edge, name="sl_driver_ntap"),
-                         edge, self.well_tap_bottom)
+        well_tap = tap(self.layout, "ntap", length=self.width - 2 * edge, name=f"{self.cell.name}_ntap")
+        well_tap = place(self.cell, well_tap, edge, self.well_tap_bottom)
         self.supply_li = well_tap["li1"].box
         self.well_tap_top = well_tap["tap"].box.top
 
@@ -609,8 +610,8 @@ class Driver:
 
         tap_left = snap(self.left_n.right + RULE.diff_space)
         tap_right = snap(self.right_n.left - RULE.diff_space)
-        middle = place(self.cell, tap(self.layout, "ptap", length=tap_right - tap_left, name="sl_driver_middle_ptap"),
-                       tap_left, self.nb_bottom)
+        middle = tap(self.layout, "ptap", length=tap_right - tap_left, name=f"{self.cell.name}_middle_ptap")
+        middle = place(self.cell, middle, tap_left, self.nb_bottom)
         self.middle_tap = middle["tap"].box
         self.middle_tap_li = middle["li1"].box
         x = self.search[0].column_x(2)
@@ -657,8 +658,9 @@ class Driver:
                  "VDDSL": (self.supply_sl_bottom, self.supply_sl_bottom + RAIL_HEIGHT),
                  "SLEN": (self.enable_y - BUS_HEIGHT / 2, self.enable_y + BUS_HEIGHT / 2)}
         for name, (bottom, top) in lines.items():
-            line = self.rect("met1", 0, bottom, self.width, top)
-            label(self.cell, "met1", name, (self.width / 2, (bottom + top) / 2))
+            left = self.enables_from if name in ("LE", "LE_N") else 0.0
+            line = self.rect("met1", left, bottom, self.width, top)
+            label(self.cell, "met1", name, ((left + self.width) / 2, (bottom + top) / 2))
             self.ports[name] = Port("met1", line)
 
         # One contact every micron
@@ -696,9 +698,12 @@ class Driver:
         return Drawn(self.cell, ports)
 
 
-def sl_driver(layout, sizes, row):
-    """Draw the driver one column of the row wide; row is the Drawn of tcam_cell."""
-    driver = Driver(layout, sizes, snap(row["boundary"].box.width()))
+def sl_driver(layout, sizes, row, name="sl_driver", enables_from=0.0):
+    """Draw the driver one column of the row wide; row is the Drawn of tcam_cell.
+
+    LE and LE_N start enables_from in from the cell's left edge.
+    """
+    driver = Driver(layout, sizes, snap(row["boundary"].box.width()), name, enables_from)
     driver.draw_lower_tier()
     driver.draw_upper_tier()
     driver.draw_search_outputs()
@@ -713,3 +718,12 @@ def build(layout, netlists="build/netlist"):
     row_layout = new_layout()
     row = build_row(row_layout, netlists)
     return sl_driver(layout, read_sizes(f"{netlists}/sl_driver.spice"), row)
+
+
+def build_replica(layout, netlists="build/netlist"):
+    """The replica column's driver. Its LE and LE_N stop a met1 space short of the left edge,
+    which the tiler turns to meet column 0's driver, so that the tiler can tie them to VDD."""
+    row_layout = new_layout()
+    row = build_row(row_layout, netlists)
+    return sl_driver(layout, read_sizes(f"{netlists}/sl_driver.spice"), row, "replica_driver",
+                     snap(RULE.met1_space))

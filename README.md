@@ -39,6 +39,6 @@ Today both runs end with SIGNOFF OPEN. That means that every item that fails is 
 | `views/` | committed views for integrators: LEF, Verilog and Liberty |
 | `doc/` | design notes |
 
-Six files are generated and committed beside their generators: `xschem/tcam16x16.spice` and `xschem/tcam_slice.spice` by `xschem/array_netlist.py`, `benches/search.sp`, `benches/search_periphery.sp` and `benches/search_timing.sp` by `benches/search_bench.py`, and `benches/margin.sp` by `benches/margin_bench.py`. `make` writes them again into `build/`, and sign-off checks that the committed copies equal them.
+Eight files are generated and committed beside their generators: `xschem/tcam16x16.spice` and `xschem/tcam_slice.spice` by `xschem/array_netlist.py`, `benches/search.sp`, `benches/search_periphery.sp` and `benches/search_timing.sp` by `benches/search_bench.py`, `benches/margin.sp` by `benches/margin_bench.py`, and `benches/powerup_key.sp` and `benches/powerup_mask.sp` by `benches/powerup_bench.py`. `make` writes them again into `build/`, and sign-off checks that the committed copies equal them.
 
 The design notes, which explain how the cells and the macro work and why, are in `doc/`.
