@@ -1178,6 +1178,18 @@ run, where the same step takes 8 to 19 s alone, in the same clone with an
 empty HOME too. Without it the run would have taken about 57 minutes. The
 margin bench's 120 samples would add about 440 minutes on two cores.
 
+The power-up benches add two runs of the extracted slice at ss to the
+sign-off of ``tcam16x16``, about 6 minutes each, and their planted fault a
+third. Sign-off runs the two faults side by side and gives each half of the
+jobs, so the compare-stack fault's three search corners no longer run at
+once. Its run at ff, whose cycle proof runs at the 5 ns period that the
+fault makes the bench print, comes last. Outside CI it took 16 minutes.
+``.ci/run`` on a clean clone of commit d8a03f7 with an empty HOME passed in
+45 minutes on four jobs (run ci2). The sign-off of ``tcam16x16`` took 2526 s
+of wall time and 5778 CPU-seconds, 907 s of it in the rows and 1618 s in the
+faults. The same run on commit ca58939 took 53 minutes (run ci1). We have not
+run CI on two cores since.
+
 What is not built yet
 ---------------------
 

@@ -13,7 +13,7 @@ make test
 
 `make test JOBS=4` gives each sign-off run four cores. CI (`.ci/run`) runs `make test` with a job count of the smaller of the core count and the available memory in GB divided by 5, since each search corner's ngspice run peaks at about 4.8 GB. It prints the wall and CPU time of each step. Signoff reports no CPU time of its own, so CI measures it.
 
-The two commands run the search bench on different decks. `make signoff` runs `benches/search.sp`, which takes every laid-out leaf cell from its extraction and takes about 95 CPU-minutes a corner at tt and ss and 163 at ff. `make test` runs `benches/search_timing.sp`, which takes only `control`, `replica_load` and `ml_sense` from their extraction, so that CI ends within 60 minutes on two cores. The design note on the search path's layout gives both decks' figures and what each costs.
+The two commands run the search bench on different decks. `make signoff` runs `benches/search.sp`, which takes every laid-out leaf cell from its extraction and takes about 95 CPU-minutes a corner at tt and ss and 163 at ff. `make test` runs `benches/search_timing.sp`, which takes only `control`, `replica_load` and `ml_sense` from their extraction, so that CI ends within 60 minutes. On four jobs it took 45 minutes. The design note on the search path's layout gives both decks' figures and what each costs.
 
 ## Sign-off
 
